@@ -19,7 +19,4 @@ XM3 d1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 ad=2.9 as=2.9 pd=20.58 
 XM4 out d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * compensation: sets the loop's unity gain well below the x-node pole (x carries Cin, Cq and gates)
 XCC out vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
-* estimated wire loads (local nets of a compact cell)
-CWT t vss 5f
-CWD d1 vss 5f
 .ends livq_ampv

@@ -23,15 +23,18 @@ XAV4 vds xv gv vdd vss vba livq_ampv
 * C1, C2: integrating capacitors, bottom plates on vss; with gates, Cq, Cin of biquad B and wiring each node
 * totals C_A = 1.0507 C_B (node scaling from budget/); C1 is drawn smaller than C2 by what else
 * loads v1 (Cq, the Cin of biquad B, the inverter's gate)
-XC1 out vss sky130_fd_pr__cap_mim_m3_1 W=100 L=90.69
-XC2 v2 vss sky130_fd_pr__cap_mim_m3_1 W=100 L=111.68
+XC1 out vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=88
+XC1T out vss sky130_fd_pr__cap_mim_m3_1 W=10 L=2.97
+XC2 v2 vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=108
+XC2T v2 vss sky130_fd_pr__cap_mim_m3_1 W=10 L=7.08
 * Cq: damping, v1 into x2 (bottom plate on the virtual ground x2): C/Q plus the excess-phase terms
-XCQ out x2 sky130_fd_pr__cap_mim_m3_1 W=31.16 L=31.16
+XCQ out x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=6
+XCQT out x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=4.02
+XCQMA x2 out x2 vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XCQMB x2 out x2 vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XCQMC x2 out x2 vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XCQMD x2 out x2 vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * Cin: input, peak gain Cin/Cq' = 1/g_buf (every node peaks at the output node's level over g_buf)
-XCI in x2 sky130_fd_pr__cap_mim_m3_1 W=23.48 L=23.48
-* estimated wire loads (nets across the biquad)
-CWV1 out vss 40f
-CWV2 v2 vss 40f
-CWVI vi vss 20f
-CWX2 x2 vss 20f
+XCI in x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=5
+XCIT in x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=4.11
 .ends livq_bqa

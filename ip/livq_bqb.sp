@@ -22,15 +22,28 @@ XAV3 vds xv gv vdd vss vba livq_ampv
 XAV4 vds xv gv vdd vss vba livq_ampv
 * C1, C2: integrating capacitors, bottom plates on vss; with gates, Cq, the follower's input and wiring each
 * node totals C_B = C_A/1.0507 (node scaling from budget/); C1 is drawn smaller than C2 by what else loads v1
-XC1 out vss sky130_fd_pr__cap_mim_m3_1 W=100 L=95.94
-XC2 v2 vss sky130_fd_pr__cap_mim_m3_1 W=100 L=106.09
+XC1 out vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=93
+XC1T out vss sky130_fd_pr__cap_mim_m3_1 W=10 L=4.02
+XC2 v2 vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=103
+XC2T v2 vss sky130_fd_pr__cap_mim_m3_1 W=10 L=2.67
 * Cq: damping, v1 into x2 (bottom plate on the virtual ground x2): C/Q plus the excess-phase terms
-XCQ out x2 sky130_fd_pr__cap_mim_m3_1 W=30.76 L=30.76
+XCQ out x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=6
+XCQT out x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=1.52
+XCQMA x2 out x2 vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XCQMB x2 out x2 vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XCQMC x2 out x2 vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XCQMD x2 out x2 vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * Cin: input from biquad A, peak gain Cin/Cq' = 2 (so that the cascade peaks at 1/g_buf)
-XCI in x2 sky130_fd_pr__cap_mim_m3_1 W=32.57 L=32.57
+XCI in x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=10
+XCIT in x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=3.83
 * estimated wire loads (nets across the biquad)
 CWV1 out vss 40f
 CWV2 v2 vss 40f
 CWVI vi vss 20f
-CWX2 x2 vss 20f
+CWX2 x2 vss 30f
+CWX1 x1 vss 10f
+CWXV xv vss 20f
+CWG1 g1 vss 5f
+CWG2 g2 vss 5f
+CWGV gv vss 10f
 .ends livq_bqb

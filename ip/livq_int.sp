@@ -28,8 +28,4 @@ XT4 p vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=40 L=4 ad=11.6 as=11.6 pd=80.58
 * TBN: bleed, about 0.5 V of overdrive at 1 uA (W/L = 1/14) for little noise current (gm about 4 uS against
 * G = 14 uS); 1 uA covers the damping capacitor's current up to a swing of about 1 V
 XTBN x vbl vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* estimated wire loads
-CWX x vss 10f
-CWP p vss 5f
-CWG g vss 5f
 .ends livq_int
