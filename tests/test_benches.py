@@ -91,6 +91,53 @@ def test_tune_failing_measure_is_never_read_as_a_value(tmp_path):
     assert "measure failed" in out
 
 
+# --- range.inc (design review R3) ------------------------------------------------------------------------
+
+def test_range_working_filter_prints_both_ends(tmp_path):
+    fig, _ = run_deck("tune_range.sp", tmp_path)
+    assert abs(num(fig, "f_low_khz") / 33.333 - 1) < 0.005
+    assert abs(num(fig, "f_high_khz") / 200.0 - 1) < 0.005
+    assert abs(num(fig, "vtune_100k_v") - 0.300) < 0.001
+
+
+def test_range_filter_dying_near_the_top_prints_no_range(tmp_path):
+    # above 0.33 V the response is still a peak with a centre, but Q falls to 3
+    fig, out = run_deck("tune_range.sp", tmp_path, edits=[(".param qhi = 14.29", ".param qhi = 3"),
+                                                          (".param qedge = 0.5", ".param qedge = 0.33")])
+    assert "f_low_khz" not in fig and "f_high_khz" not in fig
+    assert "no range is printed" in out
+
+
+def test_range_filter_dying_near_the_bottom_prints_no_range(tmp_path):
+    fig, out = run_deck("tune_range.sp", tmp_path, edits=[(".param qlo = 14.29", ".param qlo = 3"),
+                                                          (".param qedge = 0.5", ".param qedge = 0.28")])
+    assert "f_low_khz" not in fig and "f_high_khz" not in fig
+    assert "no range is printed" in out
+
+
+@pytest.mark.parametrize("gain", ["1.26", "0.79"])
+def test_range_peak_gain_off_by_2_db_either_way_prints_no_range(tmp_path, gain):
+    fig, _ = run_deck("tune_range.sp", tmp_path, edits=[("Eo out 0 v1 0 1", f"Eo out 0 v1 0 {gain}")])
+    assert "f_low_khz" not in fig and "f_high_khz" not in fig
+
+
+def test_range_peak_gain_within_1_5_db_still_prints(tmp_path):
+    fig, _ = run_deck("tune_range.sp", tmp_path, edits=[("Eo out 0 v1 0 1", "Eo out 0 v1 0 1.12")])
+    assert abs(num(fig, "f_high_khz") / 200.0 - 1) < 0.005
+
+
+@pytest.mark.parametrize("q", ["20", "11"])
+def test_range_bandwidth_outside_6_to_8_pct_prints_no_range(tmp_path, q):
+    fig, _ = run_deck("tune_range.sp", tmp_path, edits=[(".param qlo = 14.29", f".param qlo = {q}"),
+                                                        (".param qhi = 14.29", f".param qhi = {q}")])
+    assert "f_low_khz" not in fig and "f_high_khz" not in fig
+
+
+def test_range_missing_output_node_prints_nothing(tmp_path):
+    fig, _ = run_deck("tune_range.sp", tmp_path, edits=[("Eo out 0 v1 0 1", "Eo outx 0 v1 0 1")])
+    assert "f_low_khz" not in fig and "f_high_khz" not in fig and "vtune_100k_v" not in fig
+
+
 # --- harm.inc ----------------------------------------------------------------------------------------------
 
 def test_harm_known_thd_and_amplitudes(tmp_path):
