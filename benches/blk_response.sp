@@ -1,7 +1,7 @@
 * livq block bench (no row): the tuned response for the datasheet's plot. Tunes to 100 kHz (benches/tune.inc),
 * then writes gain (dB, from the source's open-circuit voltage to the output pin) against frequency, 20 kHz to
 * 500 kHz, to response.txt, and 85 to 115 kHz on a linear grid to passband.txt, in the run's folder
-* (docs/make_plots.py reads them). Prints f0_khz.
+* (doc/make_plots.py reads them). Prints f0_khz.
 .include benches/fixture.inc
 Vsig src 0 dc 1.65 ac 1
 .control

@@ -44,7 +44,7 @@ XCA vba vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 * vbpc: the PMOS cascodes' gate, tracking the unit current: the diode XMPC (W/L = 2/1, a twentieth of T3's)
 * carries a copy of one PMOS unit's current (XPU, a T4 copy, through the 1:1 NMOS mirror XNU0/XNU1, W/L 5/4
 * in strong inversion for a close copy) plus 2 uA from iref (XMN2: a current in the diode whatever the unit
-* current, so vbpc cannot rest at vdd; the startup bench also passed with it left out, docs/review.md). Its
+* current, so vbpc cannot rest at vdd; the startup bench also passed with it left out, doc/design_review.rst). Its
 * overdrive is about four and a half times T3's, so T4 keeps about three times T3's saturation voltage across
 * it at every tuning and corner (0.33 V against T4's own 0.22 V at tt, vtune 0.305 V); a fixed vbpc left T4
 * in triode at high vds, and the integrators' dc gain fell to 150 at ss_hot's tuned point

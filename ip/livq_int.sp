@@ -9,7 +9,7 @@
 * current inputs at x (the biquad's damping Cq) still reach out. Without it an earlier cut of the biquads lost
 * their damping whenever a large signal cut T1 off and fell into a rail-to-rail limit cycle (after a 10 us
 * supply ramp, or under overload); the present cut recovers without it too, but about five times slower
-* (docs/failures.md). The replica in livq_bias has the same bleed at the same drain voltage, so T4's unit current is
+* (doc/failures.md). The replica in livq_bias has the same bleed at the same drain voltage, so T4's unit current is
 * I_T1(Vg0) + I_bleed and the balance at Vg0 holds.
 * Ports: in = gate of T1, x = triode drain (current input), out = output current node, g = cascode gate
 * (from livq_amp), vbp/vbpc = PMOS source and cascode bias, vbl = the bleed's gate line.

@@ -1,8 +1,8 @@
-"""Generator of docs/response.png: the tuned response of livq at the five corners (schematic).
+"""Generator of doc/response.png: the tuned response of livq at the five corners (schematic).
 
 Runs `signoff sim signoff/livq.toml blk_response --corner C` for each corner of the locked limits, reads the
 response.txt that benches/blk_response.sp writes in each run's folder, and plots gain against frequency.
-Needs matplotlib (not used by CI). Usage, from the project's root: python3 docs/make_plots.py
+Needs matplotlib (not used by CI). Usage, from the project's root: python3 doc/make_plots.py
 """
 import subprocess
 import sys
@@ -52,7 +52,7 @@ def main():
         ax.grid(True, which="both", lw=0.3)
     ax2.axhline(-3, color="k", lw=0.5, ls=":")
     ax1.legend(fontsize=7)
-    fig.text(0.01, 0.01, "schematic (transistors, kit passives); signoff sim ... blk_response; docs/make_plots.py",
+    fig.text(0.01, 0.01, "schematic (transistors, kit passives); signoff sim ... blk_response; doc/make_plots.py",
              fontsize=6)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     out = ROOT / "docs" / "response.png"

@@ -27,9 +27,9 @@ commit, which ended in SIGNOFF OPEN (all figures from the schematic: transistors
 junction areas and estimated wire loads; no layout is extracted yet). "Worst" is the corner nearest its
 limit; the last row is the project's own (the second review's case 1, `doc/design_review.rst`).
 
-![tuned response at the five corners](docs/response.png)
+![tuned response at the five corners](doc/response.png)
 
-The plot: `python3 docs/make_plots.py` (schematic, `signoff sim signoff/livq.toml blk_response` at each
+The plot: `python3 doc/make_plots.py` (schematic, `signoff sim signoff/livq.toml blk_response` at each
 corner).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
