@@ -1,0 +1,45 @@
+* livq bqa: biquad A alone, tuned to its own centre
+.include ip/livq_bqa.sp
+.include ip/livq_bias.sp
+.include ip/livq_amp.sp
+Vdd vdd 0 {vdd}
+Vtune vtune 0 0.3
+Iref vdd iref 5u
+XBIAS vtune iref vdd 0 vds vg0 vbp vbpc vba vbs vbl xr gr livq_bias
+XBAMP vds xr gr vdd 0 vba livq_amp
+Vsig src 0 dc 1.65 ac 1
+Rsrc src in 1k
+XDUT in out vdd 0 vds vbp vbpc vba vbl livq_bqa
+
+* load: biquad B's input capacitor into its held drain
+XCL out xl sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=10
+XCLT out xl sky130_fd_pr__cap_mim_m3_1 W=10 L=3.83
+Exl xl 0 vds 0 1
+
+.control
+set num_threads=1
+set tune_target = 97.555e3
+set tune_tol = 50
+set tune_lo = 0.10
+set tune_hi = 0.60
+.endc
+.include benches/tune.inc
+.control
+
+* measure the tuned biquad
+if $tuned = 1
+  ac lin 3001 60k 160k
+  let m = db(v(out)/v(src))
+  meas ac pk max m
+  let thr = pk - 3
+  meas ac f1 when m=thr rise=1
+  meas ac f2 when m=thr fall=last
+  let f0_khz = sqrt(f1*f2)/1e3
+  let q = sqrt(f1*f2)/(f2 - f1)
+  echo "f0_khz = $&f0_khz"
+  echo "q = $&q"
+  echo "peak_db = $&pk"
+  echo "vtune_v = $vt_tuned"
+end
+.endc
+.end

@@ -146,3 +146,31 @@ with vin_dc = 1.618, 1.726, 1.565, 1.682, 1.521 at tt, ss_cold, ss_hot, ff_cold,
 Vg0 = vds + Vgs of a diode at 1 uA, about Vt + 1.3 Vds + 0.4 V (see the section on the second harmonic
 below): Vt + 0.62 V at ff_cold's tuned vds of 0.17 V, under this bound, so the follower's share of the
 distortion at ff_cold is an open point of the thd row.
+
+## Peak gain followed the MIM corner and the temperature
+- Seen: ac bench at the five corners and seven crossings (`signoff sim` on a configuration with the crossings
+  added): peak gain -1.18 dB (ff, 85 C, 3.0 V, high res/cap) to +1.09 dB (ss, -40 C, 3.6 V, low res/cap). A
+  fit over the twelve corners gave -0.6 dB per MIM corner step (about 11 %) and a second term that follows the
+  tuned vds (hot corners tune high).
+- Cause: about 0.4 pF of each biquad's Cq cancelled lag from gate oxide (T1's gate-drain feedthrough in both
+  integrators and the inverter, the gates on the inverter's output), which does not scale with the MIM, so
+  Q = C/(a*Cq - 0.4 pF) moved with the MIM factor a. The vds term is the regulating loop's finite gain at
+  100 kHz: each integrator's current is scaled by 1/(1 + g_ds1/(g_m2*(1 + A))), a lag that grows with g_ds1/G
+  at small tuned vds (cold corners).
+- Fix: four T1-size MOS capacitors (gate on v1, channel on x2) take the oxide share of Cq, the MIM part
+  shrinks by as much, and every capacitor is drawn from one 10 um x 10 um MIM unit (the kit's edge term then
+  cancels in every ratio). The MIM coefficient fell to about 0; the spread over the twelve corners became
+  -0.43 to +0.53 dB, the rest following temperature.
+
+## Amplifier offset at ff_cold (mismatch)
+- Seen: ac bench, 30 samples at ff_cold: peak-gain sigma 0.71 dB (limit 0.5 dB), with samples outside the
+  bandwidth and peak-gain rows; 0.42 dB at tt.
+- Cause: a transconductor's G error is its regulating amplifier's offset over the tuned vds, and ff_cold tunes
+  at 0.17 V against 0.31 V at tt. The input pair (800 um^2 each) gave most of the offset.
+- Fix: the pair at W/L = 400/10 (4000 um^2 each): 0.45 dB at ff_cold, 0.30 dB at tt, 0.23 dB at ss_hot. At
+  W = 240 um (0.45 dB) and W = 480 um (0.40 dB) the larger gate on x lowered the int2 loop's phase margin to
+  44.7 and 46.3 deg at ff_hot with the 2.9 pF compensation capacitor; 5 pF restores 52.7 deg.
+- Tried and dropped: a mirror of L = 40 um (no model bin of nfet_g5v0d10v5 that long: "could not find a
+  valid modelname"), and a resistor in series with the compensation capacitor for a lead zero, which made the
+  loop gain flat above the zero (the OTA's gm times R is above 1) and crossed at 28 to 34 MHz with negative
+  margin at ss_cold, vtune 0.6 V.
