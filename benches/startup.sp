@@ -6,7 +6,8 @@
 *    100 kHz burst for 0.7 ms. Working means: supply current in the last 0.2 ms of quiet within +-20% of idle;
 *    both biquad outputs within +-50 mV of vg0 there; the burst's last 10 periods pass at 0 +- 1.5 dB.
 *    Settling (benches/settle.inc): from the ramp's end until the output stays within 10 mV of its level over
-*    the last 0.2 ms of quiet. The burst's gain is benches/harm.inc over its last 10 periods.
+*    the last 0.2 ms of quiet. The burst's gain is benches/harm.inc over its last 10 periods; the checks are
+*    benches/working.inc, shared with the overload bench.
 * Prints settle_us (the worse ramp) only when both ramps gave a working filter; each check is in the log.
 .include ip/livq_bqa.sp
 .include ip/livq_bqb.sp
@@ -57,10 +58,6 @@ if $tuned = 1
     alter @Vdd[pwl] = [ 0 0 $su_t0s $su_vdds ]
     alter @Vsig[sin] = [ 1.65 0.141421 100k $su_q2s ]
     tran 50n $su_b2s 0 50n
-    meas tran su_i avg i(Vdd) from=$su_q1s to=$su_q2s
-    meas tran su_va avg v(xdut.va) from=$su_q1s to=$su_q2s
-    meas tran su_vb avg v(xdut.vb) from=$su_q1s to=$su_q2s
-    meas tran su_vg avg v(xdut.vg0) from=$su_q1s to=$su_q2s
     set st_t0 = "$su_t0s"
     set st_f1 = "$su_q1s"
     set st_f2 = "$su_q2s"
@@ -68,22 +65,16 @@ if $tuned = 1
     set hm_f0 = 100e3
     set hm_t1 = "$su_b1s"
     set hm_t2 = "$su_b2s"
+    set wk_q1 = "$su_q1s"
+    set wk_q2 = "$su_q2s"
+    set wk_idle = "$su_idles"
 .endc
 .include benches/settle.inc
 .include benches/harm.inc
+.include benches/working.inc
 .control
-    let su_g = 20*log10($h1_out/$h1_src)
-    let su_ir = su_i/$su_idles
-    let su_da = 1000*(su_va - su_vg)
-    let su_db = 1000*(su_vb - su_vg)
-    let su_ok = (su_ir gt 0.8) and (su_ir lt 1.2) and (abs(su_da) lt 50) and (abs(su_db) lt 50) and (abs(su_g) lt 1.5) and ($st_ok eq 1)
-    set su_oks = "$&su_ok"
-    set su_irs = "$&su_ir"
-    set su_das = "$&su_da"
-    set su_dbs = "$&su_db"
-    set su_gs = "$&su_g"
-    echo "startup: ramp $su_tr s: current/idle $su_irs, va-vg0 $su_das mV, vb-vg0 $su_dbs mV, burst gain $su_gs dB, settling $st_us us, working $su_oks"
-    if $su_oks = 0
+    echo "startup: ramp $su_tr s: current/idle $wk_ir, va-vg0 $wk_da mV, vb-vg0 $wk_db mV, burst gain $wk_g dB, settling $st_us us, working $wk_ok"
+    if $wk_ok = 0
       set su_all = 0
     else
       if $st_us gt su_worst

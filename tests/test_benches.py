@@ -196,6 +196,41 @@ def test_settle_never_outside_the_band_is_zero(tmp_path):
     assert num(fig, "st_us") == 0
 
 
+# --- working.inc (design review D7; the startup and overload benches) ----------------------------------------
+
+def test_working_known_levels_current_and_gain(tmp_path):
+    fig, _ = run_deck("working_known.sp", tmp_path)
+    assert fig["wk_ok"] == "1"
+    assert abs(num(fig, "wk_ir") - 1.1) < 0.001
+    assert abs(num(fig, "wk_da") - 30.0) < 0.1
+    assert abs(num(fig, "wk_db") + 20.0) < 0.1
+    assert abs(num(fig, "wk_g") + 0.9151) < 0.005
+
+
+def test_working_half_gain_burst_fails(tmp_path):
+    fig, _ = run_deck("working_known.sp", tmp_path, edits=[("V = 1 + 0.9*v(src)", "V = 1 + 0.45*v(src)")])
+    assert abs(num(fig, "wk_g") + 6.936) < 0.005
+    assert fig["wk_ok"] == "0"
+
+
+def test_working_twice_the_idle_current_fails(tmp_path):
+    fig, _ = run_deck("working_known.sp", tmp_path, edits=[("Rload vdd 0 30k", "Rload vdd 0 15k")])
+    assert abs(num(fig, "wk_ir") - 2.2) < 0.002
+    assert fig["wk_ok"] == "0"
+
+
+@pytest.mark.parametrize("old, new", [("Vva va 0 1.63", "Vva va 0 1.54"), ("Vvb vb 0 1.58", "Vvb vb 0 1.66")])
+def test_working_either_output_off_vg0_fails(tmp_path, old, new):
+    fig, _ = run_deck("working_known.sp", tmp_path, edits=[(old, new)])
+    assert fig["wk_ok"] == "0"
+
+
+@pytest.mark.parametrize("old, new", [("Vvb vb 0 1.58", "Vvb vbx 0 1.58"), ("set wk_idle = -100e-6\n", "")])
+def test_working_missing_input_fails(tmp_path, old, new):
+    fig, _ = run_deck("working_known.sp", tmp_path, edits=[(old, new)])
+    assert fig.get("wk_ok") == "0"
+
+
 # --- acmeas.inc ---------------------------------------------------------------------------------------------
 
 def test_acmeas_known_bandpass(tmp_path):
