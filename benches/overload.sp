@@ -1,0 +1,71 @@
+* livq overload: recovery from a large input, printed only when the filter then works (row overload_recovery,
+* finding R4 of the first release's review).
+* 1. Tune (benches/tune.inc).
+* 2. One transient from the operating point: idle for 200 us (the idle current over 100 to 200 us), then the
+*    source drives 1.5 V peak at 100 kHz for 300 us and 1.5 V peak at 200 kHz for 300 us (ending at 800 us),
+*    1.5 ms of quiet follow, then a 100 mV rms 100 kHz burst for 0.7 ms. The overload is a behavioural source
+*    in series with Vsig, so node src stays the open-circuit source voltage; both tones start and stop at a
+*    zero crossing.
+* 3. The startup bench's checks over the last 0.2 ms of quiet and the burst's last 10 periods
+*    (benches/working.inc), and the settling time from the overload's end until the output stays within 10 mV
+*    of its level over that quiet window (benches/settle.inc).
+* Prints recover_us only when the filter works again; each check is in the log.
+.include benches/fixture.inc
+Vsig src ovl dc 1.65 ac 1 sin(1.65 0.141421 100k 2.3m)
+Bov ovl 0 V = time < 200e-6 ? 0 : time < 500e-6 ? 1.5*sin(2*pi*100e3*(time - 200e-6)) : time < 800e-6 ? 1.5*sin(2*pi*200e3*(time - 500e-6)) : 0
+.save v(out) v(src) v(xdut.va) v(xdut.vb) v(xdut.vg0) i(Vdd)
+.control
+set num_threads=1
+set tune_target = 100e3
+set tune_tol = 100
+set tune_lo = 0.10
+set tune_hi = 0.60
+.endc
+.include benches/tune.inc
+.control
+set ov_ok = 0
+if $tuned = 1
+  echo "overload: tuned to $f0_tuned Hz at vtune $vt_tuned V"
+
+* overload, quiet and burst in one run
+  let ov_t0 = 800e-6
+  let ov_q1 = ov_t0 + 1.3e-3
+  let ov_q2 = ov_t0 + 1.5e-3
+  let ov_b2 = ov_q2 + 0.7e-3
+  let ov_b1 = ov_b2 - 100e-6
+  set ov_t0s = "$&ov_t0"
+  set ov_q1s = "$&ov_q1"
+  set ov_q2s = "$&ov_q2"
+  set ov_b1s = "$&ov_b1"
+  set ov_b2s = "$&ov_b2"
+  tran 50n $ov_b2s 0 50n
+
+* idle current before the overload
+  meas tran ov_idle avg i(Vdd) from=100e-6 to=200e-6
+  set ov_idles = "$&ov_idle"
+
+  set st_t0 = "$ov_t0s"
+  set st_f1 = "$ov_q1s"
+  set st_f2 = "$ov_q2s"
+  set st_band = 0.01
+  set hm_f0 = 100e3
+  set hm_t1 = "$ov_b1s"
+  set hm_t2 = "$ov_b2s"
+  set wk_q1 = "$ov_q1s"
+  set wk_q2 = "$ov_q2s"
+  set wk_idle = "$ov_idles"
+.endc
+.include benches/settle.inc
+.include benches/harm.inc
+.include benches/working.inc
+.control
+  echo "overload: current/idle $wk_ir, va-vg0 $wk_da mV, vb-vg0 $wk_db mV, burst gain $wk_g dB, settling $st_us us, working $wk_ok"
+  set ov_ok = $wk_ok
+end
+if $ov_ok = 1
+  echo "recover_us = $st_us"
+else
+  echo "overload: the filter did not work again after the overload, or did not tune; no figure is printed"
+end
+.endc
+.end
