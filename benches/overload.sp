@@ -1,15 +1,7 @@
-* livq overload: recovery from a large input, printed only when the filter then works (row overload_recovery,
-* finding R4 of the first release's review).
-* 1. Tune (benches/tune.inc).
-* 2. One transient from the operating point: idle for 200 us (the idle current over 100 to 200 us), then the
-*    source drives 1.5 V peak at 100 kHz for 300 us and 1.5 V peak at 200 kHz for 300 us (ending at 800 us),
-*    1.5 ms of quiet follow, then a 100 mV rms 100 kHz burst for 0.7 ms. The overload is a behavioural source
-*    in series with Vsig, so node src stays the open-circuit source voltage; both tones start and stop at a
-*    zero crossing.
-* 3. The startup bench's checks over the last 0.2 ms of quiet and the burst's last 10 periods
-*    (benches/working.inc), and the settling time from the overload's end until the output stays within 10 mV
-*    of its level over that quiet window (benches/settle.inc).
-* Prints recover_us only when the filter works again; each check is in the log.
+* livq overload: recovery after a large input
+* The source drives 1.5 V peak at 100 kHz from 200 to 500 us, then at 200 kHz to 800 us, through a
+* behavioural source in series with Vsig (so src stays the open-circuit voltage), and 1.5 ms of quiet follow
+* before a 100 mV rms burst. recover_us is printed only when the working checks pass.
 .include benches/fixture.inc
 Vsig src ovl dc 1.65 ac 1 sin(1.65 0.141421 100k 2.3m)
 Bov ovl 0 V = time < 200e-6 ? 0 : time < 500e-6 ? 1.5*sin(2*pi*100e3*(time - 200e-6)) : time < 800e-6 ? 1.5*sin(2*pi*200e3*(time - 500e-6)) : 0

@@ -1,14 +1,7 @@
-* livq startup: settling after the supply ramps up, printed only when the filter then works (row startup,
-* design review D7). The reference current rises with the supply (a bench element: 5 uA x vdd(t)/vdd).
-* 1. Tune at full supply (AC and operating points use the supply's DC value; benches/tune.inc), then an idle
-*    transient at constant full supply for the idle current.
-* 2. For each ramp (10 us, then 1 ms, from 0 V): the supply ramps, 1.5 ms of quiet follow, then a 100 mV rms
-*    100 kHz burst for 0.7 ms. Working means: supply current in the last 0.2 ms of quiet within +-20% of idle;
-*    both biquad outputs within +-50 mV of vg0 there; the burst's last 10 periods pass at 0 +- 1.5 dB.
-*    Settling (benches/settle.inc): from the ramp's end until the output stays within 10 mV of its level over
-*    the last 0.2 ms of quiet. The burst's gain is benches/harm.inc over its last 10 periods; the checks are
-*    benches/working.inc, shared with the overload bench.
-* Prints settle_us (the worse ramp) only when both ramps gave a working filter; each check is in the log.
+* livq startup: settling after a supply ramp
+* The reference current rises with the supply (5 uA x vdd(t)/vdd). Each ramp (10 us, then 1 ms) is followed
+* by 1.5 ms of quiet and a 100 mV rms burst; settle_us, the worse ramp, is printed only when both pass the
+* working checks of benches/working.inc.
 .include ip/livq_bqa.sp
 .include ip/livq_bqb.sp
 .include ip/livq.sp

@@ -1,9 +1,7 @@
-* livq working checks after a disturbance (supply ramp, overload), included by the startup and overload
-* benches after benches/settle.inc and benches/harm.inc, on the same transient plot (design review D7).
-* Working means: the supply current i(Vdd) averaged over the quiet window wk_q1 to wk_q2 (s) within +-20% of
-* wk_idle (A, the tuned idle current as i(Vdd) reads it); the biquad outputs xdut.va and xdut.vb averaged there
-* within +-50 mV of xdut.vg0; the burst's gain h1_out/h1_src within 0 +- 1.5 dB; settle.inc's st_ok = 1.
-* Outputs (variables): wk_ir (current over idle), wk_da, wk_db (mV from vg0), wk_g (dB), wk_ok (1 or 0).
+* livq working checks after a disturbance
+* Needs wk_q1 and wk_q2 (the quiet window, s), wk_idle (A) and the results of harm.inc and settle.inc.
+* Working means supply current within 20 % of idle, both biquad outputs within 50 mV of vg0 and the burst
+* at 0 +- 1.5 dB. Sets wk_ir, wk_da and wk_db (mV), wk_g (dB) and wk_ok.
 .control
 set wk_ok = 0
 * preset the measures so that one that fails reads as a failed check, never as an old value

@@ -325,14 +325,19 @@ def test_noisemeas_missing_output_fails(tmp_path):
 
 # --- the stab bench's jig stays in step with biquad B --------------------------------------------------------
 
-@pytest.mark.parametrize("bench, node", [("stab.sp", "vgc x2"), ("blk_int.sp", "vo x")])
-def test_jigs_carry_biquad_b_current_inputs(bench, node):
-    """The stab and blk_int jigs load an integrator's x with biquad B's Cq and Cin: the sizes of ip/livq_bqb.sp."""
+@pytest.mark.parametrize("bench, far, x", [("stab.sp", "vgc", "x2"), ("blk_int.sp", "vo", "x")])
+def test_jigs_carry_biquad_b_current_inputs(bench, far, x):
+    """The stab and blk_int jigs load an integrator's x with biquad B's Cq and Cin: the lines of ip/livq_bqb.sp."""
     bqb = (ROOT / "ip" / "livq_bqb.sp").read_text()
     jig = (ROOT / "benches" / bench).read_text()
-    for name in ("XCQ", "XCI"):
-        m = re.search(rf"^{name} \S+ x2 sky130_fd_pr__cap_mim_m3_1 (W=\S+ L=\S+)", bqb, re.M)
+    for name in ("XCQ", "XCQT", "XCI", "XCIT"):
+        m = re.search(rf"^{name} \S+ x2 (sky130_fd_pr__cap_mim_m3_1 .*)$", bqb, re.M)
         assert m, f"{name} not found in ip/livq_bqb.sp"
-        j = re.search(rf"^{name} {node} sky130_fd_pr__cap_mim_m3_1 (W=\S+ L=\S+)", jig, re.M)
+        j = re.search(rf"^{name} {far} {x} (sky130_fd_pr__cap_mim_m3_1 .*)$", jig, re.M)
         assert j, f"{name} not found in benches/{bench}"
         assert j.group(1) == m.group(1), f"{name}: jig {j.group(1)} against biquad B {m.group(1)}"
+    mos_b = re.findall(r"^XCQM\w+ x2 out x2 vss (.*)$", bqb, re.M)
+    mos_j = re.findall(rf"^XCQM\w+ {x} {far} {x} 0 (.*)$", jig, re.M)
+    assert mos_b and mos_j == mos_b, f"MOS part of Cq: jig {mos_j} against biquad B {mos_b}"
+
+
