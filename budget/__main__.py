@@ -190,7 +190,7 @@ def _verdict_lines(res, kits):
 
 
 def report(kit_path=kit.KIT_JSON):
-    names = [c["name"] for c in cor.limits_corners()]
+    names = [c["name"] for c in kit.limits_corners()]
     kits = kit.load(kit_path, names)
     res = [cor.corner_budget(kits[n]) for n in names]
     cor.cq_compensation(res)

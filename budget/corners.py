@@ -7,10 +7,7 @@ Equations: Groenewold, "A High-Dynamic-Range Integrated Continuous-Time Bandpass
 design review D2, D5, D6, D9, D10 for the window, the noise parts and the current sum.
 """
 
-import tomllib
 from dataclasses import dataclass, field, replace
-from pathlib import Path
-
 import numpy as np
 from scipy.optimize import brentq
 
@@ -18,24 +15,7 @@ from budget import cascade as cas
 from budget import design, noise
 from budget import kit as kitmod
 
-REPO = Path(__file__).resolve().parent.parent
-LIMITS = REPO / "signoff" / "livq.limits.toml"
 TWO_PI = 2 * np.pi
-
-
-def limits_corners(path=LIMITS):
-    """The corners of the locked limits file (name, process, vdd, temp, res, cap)."""
-    with open(path, "rb") as fh:
-        lim = tomllib.load(fh)
-    out = []
-    for c in lim.get("corner", []):
-        for k in ("name", "process", "vdd", "temp"):
-            if k not in c:
-                raise ValueError(f"{path}: a corner lacks {k}")
-        out.append(c)
-    if not out:
-        raise ValueError(f"{path}: no corners")
-    return out
 
 
 @dataclass
@@ -243,7 +223,7 @@ def cq_compensation(results, p=None, f0=design.F0_HZ, bw=design.BW_HZ):
 
 
 def all_corners(p=None, kit_path=kitmod.KIT_JSON):
-    names = [c["name"] for c in limits_corners()]
+    names = [c["name"] for c in kitmod.limits_corners()]
     kits = kitmod.load(kit_path, names)
     res = [corner_budget(kits[n], p) for n in names]
     cq_compensation(res, p)

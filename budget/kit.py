@@ -6,6 +6,7 @@ sizes than the design table's, so that a stale or garbled file cannot pass silen
 
 import json
 import math
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +14,7 @@ import numpy as np
 from budget import design
 
 KIT_JSON = Path(__file__).resolve().parent / "kit_params.json"
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "livq.limits.toml"
 
 _NFET_KEYS = ("vds_v", "vg0_v", "mucox_a_per_v2", "gm_s", "gds_s", "id_a", "vth_v", "cgg_f",
               "sid_100k_a2_per_hz", "gm_at_swing_bottom_rel")
@@ -51,6 +53,21 @@ def _table(d, keys, what):
         elif len(arr) != n:
             raise KitError(f"{what}.{k}: {len(arr)} rows, {n} expected")
         out[k] = arr
+    return out
+
+
+def limits_corners(path=LIMITS):
+    """The corners of the locked limits file (name, process, vdd, temp, res, cap)."""
+    with open(path, "rb") as fh:
+        lim = tomllib.load(fh)
+    out = []
+    for c in lim.get("corner", []):
+        for k in ("name", "process", "vdd", "temp"):
+            if k not in c:
+                raise ValueError(f"{path}: a corner lacks {k}")
+        out.append(c)
+    if not out:
+        raise ValueError(f"{path}: no corners")
     return out
 
 
@@ -131,7 +148,6 @@ def load(path=KIT_JSON, corners=None):
     if not isinstance(table, dict) or not table:
         raise KitError(f"{path}: no corners")
     if corners is None:
-        from budget.corners import limits_corners
         corners = [c["name"] for c in limits_corners()]
     missing = [c for c in corners if c not in table]
     if missing:
