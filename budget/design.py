@@ -65,9 +65,9 @@ T3_W_UM = 40.0
 T3_L_UM = 1.0
 
 # --- MIM unit used for the capacitance corner factor (cap_mim_m3_1), in um. The corner factor depends on the
-# unit size through the kit's edge term, so it is taken at the unit the layout repeats.
-MIM_UNIT_W_UM = 25.0
-MIM_UNIT_L_UM = 25.0
+# unit size through the kit's edge term, so it is taken at the unit the cells repeat (W=10 L=10 m=N).
+MIM_UNIT_W_UM = 10.0
+MIM_UNIT_L_UM = 10.0
 
 # --- regulating amplifiers (one per integrator, one per inverter, one in the bias replica): tail currents. The
 # integrator's amplifier reaches T1's output as (g_ds1/G)*e; the inverter's as 2*(g_ds1/G)*e on int2's gate

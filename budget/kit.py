@@ -1,8 +1,4 @@
-"""Reading and checking budget/kit_params.json (written by `python3 -m budget.kit_params`).
-
-Every accessor raises on a missing corner, a missing or non-finite value, or a table generated for other device
-sizes than the design table's, so that a stale or garbled file cannot pass silently.
-"""
+"""Kit table reader"""
 
 import json
 import math
@@ -17,13 +13,13 @@ KIT_JSON = Path(__file__).resolve().parent / "kit_params.json"
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "livq.limits.toml"
 
 _NFET_KEYS = ("vds_v", "vg0_v", "mucox_a_per_v2", "gm_s", "gds_s", "id_a", "vth_v", "cgg_f",
-              "sid_100k_a2_per_hz", "gm_at_swing_bottom_rel")
+              "sid_100k_a2_per_hz", "gm_at_swing_bottom_rel", "cgd_f", "cmos_f")
 _T4_KEYS = ("id_ua", "vsg_v", "vdsat_v", "gm_s", "sid_100k_a2_per_hz")
 _T3_KEYS = ("id_ua", "vdsat_v")
 
 
 class KitError(ValueError):
-    """kit_params.json is missing, stale or garbled."""
+    """kit_params.json is missing, stale (other device sizes) or garbled: every accessor raises it."""
 
 
 def _num(x, what, positive=True):
@@ -94,6 +90,8 @@ class CornerKit:
             raise KitError(f"{w}: body factor 1+delta = {self.one_plus_delta} outside (1, 2)")
         if not 0.5 < self.mim_rel < 1.5:
             raise KitError(f"{w}: MIM corner factor {self.mim_rel} outside (0.5, 1.5)")
+        if np.any(self.t1["cgd_f"] >= self.t1["cgg_f"]):
+            raise KitError(f"{w}: T1 feedthrough cgd_f not below its gate capacitance cgg_f")
         self.temp_k = self.temp_c + 273.15
 
     def _t1(self, key, vds):

@@ -1,27 +1,4 @@
-"""Generator of budget/kit_params.json: the kit's device parameters per corner, from ngspice on SKY130.
-
-Run:  python3 -m budget.kit_params            (writes budget/kit_params.json; about 5 s)
-      python3 -m budget.kit_params --out F     (writes F instead)
-
-For every corner of signoff/livq.limits.toml (process, temperature, supply, res/cap) it runs two ngspice decks on
-the kit's models under $PDK_ROOT (default /opt/pdk/sky130A), one thread each, and reduces them to a small table:
-
-nfet_g5v0d10v5 at T1's size (design.T1_W_UM x design.T1_L_UM):
-  - the triode edge line Vg_edge(Vds) = vt_edge + (1 + delta)*Vds: Vg_edge is the gate voltage at which the
-    model's own saturation voltage vdsat equals Vds, fitted for Vds from 0.15 to 0.7 V (Groenewold, "A
-    High-Dynamic-Range Integrated Continuous-Time Bandpass Filter", Section II, eq. (1): the edge is
-    Vgs - Vt = (1 + delta)*Vds);
-  - at bias points Vds = 0.06 .. 0.9 V with the gate at Vg0 = vt_edge + (1 + delta)*Vds + V_SW: the model's gm
-    (so muCox = gm/((W/L)*Vds), eq. (1)), gds, drain current, vth, gate capacitance cgg, the drain-current
-    noise density at 100 kHz from .noise (thermal and flicker), and gm with the gate at the bottom of the
-    design's peak swing (Vg0 - SWING_PEAK_V) relative to gm at Vg0;
-pfet_g5v0d10v5 at the PMOS source's size (T4) and cascode's size (T3), saturated (|Vds| = 0.6 V; T3 with its
-source 0.3 V below its body): per drain current 2 .. 60 uA, the source-gate voltage, vdsat, gm and (T4) the
-drain-current noise density at 100 kHz;
-cap_mim_m3_1 at the layout's unit size: capacitance per area and its ratio to the typical corner.
-
-Every ngspice run uses one thread and has no random element (mismatch and process Monte Carlo switches off).
-"""
+"""Kit parameter table generator"""
 
 import argparse
 import json
@@ -132,7 +109,7 @@ dc Vg3 {vdd - 0.6} {vdd - 2.5} -0.002
 wrdata p3sweep.txt {p3}[id] {p3}[vdsat]
 save i(vc)
 ac lin 1 {F_NOISE} {F_NOISE}
-let cmim = imag(i(vc))/(2*pi*{F_NOISE})
+let cmim = -imag(i(vc))/(2*pi*{F_NOISE})
 echo "CMIM $&cmim"
 .endc
 .end
@@ -194,7 +171,12 @@ def reduce_pfet(workdir, fname, with_gm):
 
 
 def bias_deck(hdr, temp, vdd, vt_edge, opd, p4_vg):
-    """Deck 2: operating point and .noise at 100 kHz of T1 at each bias point and of T4 at each current."""
+    """Deck 2: T1 at each bias point (Vds, gate at Vg0): operating point, capacitances from the AC terminal
+    currents at 100 kHz, .noise; a T1-size MOS capacitor biased as in Cq; T4 at each current.
+
+    Capacitances are read from the AC currents rather than the operating point for two reasons. The op-point
+    cgd is dQg/dVd, while the feedthrough into a held drain is dQd/dVg, and the BSIM4 charge model is not
+    reciprocal (68 against 83 fF at tt and 0.3 V). The op-point values also leave out the overlaps."""
     n = f"@m.xm1.m{NFET}"
     p4 = f"@m.xp4.m{PFET}"
     w1, l1 = design.T1_W_UM, design.T1_L_UM
@@ -203,6 +185,9 @@ def bias_deck(hdr, temp, vdd, vt_edge, opd, p4_vg):
              f"XM1 d g 0 0 {NFET} W={w1} L={l1} {_diff(w1)}",
              "* drain held by Vd through Vm; H1 turns the drain current into a voltage (1 V per A)",
              "Vm dd d 0", "Vd dd 0 0.3", "Vg g 0 dc 1.5 ac 1", "H1 nout 0 Vm 1",
+             "* MOS part of Cq: gate at Vg0, source and drain held at Vds, body on ground",
+             f"XMC cs gc cs 0 {NFET} W={w1} L={l1} {_diff(w1)}",
+             "Vcs cs 0 0.3", "Vgc gc 0 dc 1.5 ac 1",
              f"Vdd vdd 0 {vdd}",
              f"XP4 d4 g4 vdd vdd {PFET} W={w4} L={l4} {_diff(w4)}",
              "Vm4 dd4 d4 0", f"Vd4 dd4 0 {vdd - 0.6}", f"Vg4 g4 0 dc {vdd - 1.0} ac 1", "H4 pout 0 Vm4 1",
@@ -210,10 +195,17 @@ def bias_deck(hdr, temp, vdd, vt_edge, opd, p4_vg):
     k = 0
     for vds in VDS_GRID:
         vg0 = vt_edge + opd * vds + design.V_SW
-        lines += [f"alter Vd dc={vds}", f"alter Vg dc={vg0:.6f}", "op",
+        lines += [f"alter Vd dc={vds}", f"alter Vg dc={vg0:.6f}",
+                  f"alter Vcs dc={vds}", f"alter Vgc dc={vg0:.6f}", "op",
                   f"let a1 = {n}[gm]", f"let a2 = {n}[gds]", f"let a3 = {n}[id]", f"let a4 = {n}[vth]",
-                  f"let a5 = {n}[cgg]",
-                  f'echo "NB {vds} {vg0:.6f} $&a1 $&a2 $&a3 $&a4 $&a5"',
+                  f"let a5 = {n}[cgg]", f"let a8 = {n}[cdg]", f"let a9 = {n}[cgso] + {n}[cgdo]",
+                  f"let a10 = {n}[cgdo]",
+                  f'echo "NB {vds} {vg0:.6f} $&a1 $&a2 $&a3 $&a4 $&a5 $&a8 $&a9 $&a10"',
+                  f"ac lin 1 {F_NOISE} {F_NOISE}",
+                  f"let cg1 = -imag(i(Vg))/(2*pi*{F_NOISE})",
+                  f"let cf1 = -imag(i(Vm))/(2*pi*{F_NOISE})",
+                  f"let cm1 = imag(i(Vcs))/(2*pi*{F_NOISE})",
+                  'echo "NC $&cg1 $&cf1 $&cm1"',
                   f"noise v(nout) Vg lin 1 {F_NOISE} {F_NOISE}",
                   "let a6 = onoise_spectrum",
                   'echo "NN $&a6"',
@@ -242,6 +234,18 @@ def _parse(stdout, tag, ncol):
     return rows
 
 
+def _check_caps(op_row, caps):
+    """AC-read capacitances against the operating point plus overlaps, within 2%."""
+    cgg_op, cdg_op, overlap, cgdo = op_row[6:10]
+    cgg, cgd, cmos = caps
+    for what, ac, op in (("cgg", cgg, cgg_op + overlap), ("feedthrough", cgd, cgdo - cdg_op)):
+        if not abs(ac / op - 1) < 0.02:
+            raise RuntimeError(f"T1 {what} at Vds = {op_row[0]}: {ac:.4g} F from AC, {op:.4g} F from the "
+                               "operating point")
+    if not (0 < cgd < cgg and 0.5 * cgg < cmos < 1.5 * cgg):
+        raise RuntimeError(f"capacitances out of order at Vds = {op_row[0]}: cgg {cgg}, cgd {cgd}, cmos {cmos}")
+
+
 def corner_params(c, workdir):
     hdr, res, cap = _corner_setup(c)
     temp, vdd = float(c["temp"]), float(c["vdd"])
@@ -250,18 +254,23 @@ def corner_params(c, workdir):
     if len(cm) != 1:
         raise RuntimeError("MIM capacitance not printed")
     cmim = float(cm[0].split()[1])
+    if not cmim > 0:
+        raise RuntimeError(f"MIM unit capacitance {cmim} F is not positive")
     vt_edge, opd, resid = reduce_nfet(workdir)
     p4 = reduce_pfet(workdir, "p4sweep.txt", with_gm=True)
     p3 = reduce_pfet(workdir, "p3sweep.txt", with_gm=False)
     out2 = _run(bias_deck(hdr, temp, vdd, vt_edge, opd, p4["vg"]), workdir, f"bias_{c['name']}")
-    nb = _parse(out2, "NB", 7)
+    nb = _parse(out2, "NB", 10)
+    nc = _parse(out2, "NC", 3)
     nn = _parse(out2, "NN", 1)
     nl = _parse(out2, "NL", 1)
     pb = _parse(out2, "PB", 3)
     pn = _parse(out2, "PN", 1)
-    if len(nn) != len(nb) or len(nl) != len(nb) or len(pn) != len(pb):
-        raise RuntimeError("ngspice printed an operating point without its noise")
-    nb = [a + b + c for a, b, c in zip(nb, nn, nl)]
+    if len(nn) != len(nb) or len(nl) != len(nb) or len(nc) != len(nb) or len(pn) != len(pb):
+        raise RuntimeError("ngspice printed an operating point without its noise or capacitances")
+    for row, caps in zip(nb, nc):
+        _check_caps(row, caps)
+    nb = [a[:7] + b + c + d for a, b, c, d in zip(nb, nn, nl, nc)]
     pb = [a + b for a, b in zip(pb, pn)]
     if len(nb) != len(VDS_GRID) or len(pb) != len(ID_GRID_UA):
         raise RuntimeError(f"ngspice printed {len(nb)} of {len(VDS_GRID)} bias points, "
@@ -285,9 +294,11 @@ def corner_params(c, workdir):
                 "gds_s": [float(x) for x in nb[:, 3]],
                 "id_a": [float(x) for x in nb[:, 4]],
                 "vth_v": [float(x) for x in nb[:, 5]],
-                "cgg_f": [float(x) for x in nb[:, 6]],
+                "cgg_f": [float(x) for x in nb[:, 9]],
                 "sid_100k_a2_per_hz": [float(x) ** 2 for x in nb[:, 7]],
                 "gm_at_swing_bottom_rel": [float(x) for x in nb[:, 8] / nb[:, 2]],
+                "cgd_f": [float(x) for x in nb[:, 10]],
+                "cmos_f": [float(x) for x in nb[:, 11]],
             },
         },
         "pfet_t4": {"id_ua": ID_GRID_UA, "vsg_v": [vdd - v for v in p4["vg"]],
@@ -324,13 +335,10 @@ def generate(out_path=OUT, workdir=None):
                         "mim_unit": [design.MIM_UNIT_W_UM, design.MIM_UNIT_L_UM]},
         "corners": {},
     }
-    if workdir is None:
-        with tempfile.TemporaryDirectory(prefix="livq_kit_") as wd:
-            for c in corners:
-                result["corners"][c["name"]] = corner_params(c, wd)
-    else:
+    with tempfile.TemporaryDirectory(prefix="livq_kit_") as wd:
         for c in corners:
-            result["corners"][c["name"]] = corner_params(c, workdir)
+            print(f"corner {c['name']}: ngspice", flush=True)
+            result["corners"][c["name"]] = corner_params(c, workdir or wd)
     if "tt" not in result["corners"]:
         raise ValueError("the typical corner tt is needed as the MIM reference")
     c_tt = result["corners"]["tt"]["mim"]["c_unit_f"]

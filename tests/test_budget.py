@@ -339,6 +339,8 @@ def test_kit_missing_corner_fails(tmp_path, kit_raw):
 
 @pytest.mark.parametrize("path,value", [
     (("nfet_t1", "bias", "gm_s", 3), float("nan")),
+    (("nfet_t1", "bias", "cgd_f", 7), -83e-15),
+    (("nfet_t1", "bias", "cmos_f", 2), "170e-15"),
     (("nfet_t1", "bias", "mucox_a_per_v2", 0), -1e-4),
     (("mim", "rel_to_tt"), -1.0),
     (("pfet_t4", "gm_s", 2), None),
@@ -351,6 +353,34 @@ def test_kit_garbled_value_fails(tmp_path, kit_raw, path, value):
     node[path[-1]] = value
     with pytest.raises(kit.KitError):
         kit.load(_write(tmp_path, raw))
+
+
+@pytest.mark.parametrize("column", ["cgd_f", "cmos_f"])
+def test_kit_without_capacitance_columns_fails(tmp_path, kit_raw, column):
+    # a table from before the feedthrough and the MOS part of Cq were recorded
+    raw = copy.deepcopy(kit_raw)
+    for corner in raw["corners"].values():
+        del corner["nfet_t1"]["bias"][column]
+    with pytest.raises(kit.KitError, match=column):
+        kit.load(_write(tmp_path, raw))
+
+
+def test_kit_feedthrough_above_gate_capacitance_fails(tmp_path, kit_raw):
+    # cgd_f and cgg_f swapped
+    raw = copy.deepcopy(kit_raw)
+    bias = raw["corners"]["ss_hot"]["nfet_t1"]["bias"]
+    bias["cgd_f"], bias["cgg_f"] = bias["cgg_f"], bias["cgd_f"]
+    with pytest.raises(kit.KitError, match="cgd_f"):
+        kit.load(_write(tmp_path, raw))
+
+
+def test_kit_capacitance_columns_known_values():
+    # the kit at tt, Vds = 0.3 V: a 60 um^2 gate of about 2.8 fF/um^2, the held drain taking about half of it
+    ck = kit.load(corners=["tt"])["tt"]
+    cgg, cgd, cmos = (ck.t1_value(k, 0.3) for k in ("cgg_f", "cgd_f", "cmos_f"))
+    assert 160e-15 < cgg < 180e-15
+    assert 0.45 < cgd / cgg < 0.55
+    assert cmos == pytest.approx(cgg, rel=0.02)
 
 
 def test_kit_stale_or_foreign_file_fails(tmp_path, kit_raw):
