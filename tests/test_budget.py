@@ -124,10 +124,10 @@ def test_butterworth_pole_positions():
 def test_node_scaling_and_node_peaks(g_buf):
     sc = cas.NodeScaling(100e3, 7e3, 20e-12, g_buf)
     assert sc.c_a / sc.c_b == pytest.approx(1.0507, abs=2e-4)
-    assert sc.c_a == pytest.approx(20e-12 * 100 / 97.555, rel=1e-4)
-    assert sc.cq_a == pytest.approx(sc.c_a / 20.209, rel=1e-4)
-    assert sc.cin_a == pytest.approx(sc.cq_a / g_buf, rel=1e-12)
-    assert sc.cin_b == pytest.approx(2.0 * sc.cq_b, rel=0.002)
+    assert sc.c_a == pytest.approx(20e-12 * 100 / 97.555, rel=1e-4, abs=0)
+    assert sc.cq_a == pytest.approx(sc.c_a / 20.209, rel=1e-4, abs=0)
+    assert sc.cin_a == pytest.approx(sc.cq_a / g_buf, rel=1e-12, abs=0)
+    assert sc.cin_b == pytest.approx(2.0 * sc.cq_b, rel=0.002, abs=0)
     peaks = cas.node_peaks(sc.cascade())
     assert peaks["out"] == pytest.approx(1.0, abs=1e-3)      # the Butterworth's 0 dB peak at the pin
     for k in ("a_v1", "a_vi", "b_v1", "b_vi"):
@@ -248,7 +248,7 @@ def test_output_noise_uses_the_line_signs():
     src = noise.NoiseSources(temp_k=300.0, g=sc.g(), xi_int1=1.0, xi_int2=1.0, r=2.0, e_vds=10e-9)
     _, parts = noise.output_noise(casc, src, f)
     h = casc.nodes(f, e={"a1": 2.0, "a2": -2.0, "b1": 2.0, "b2": -2.0})["out"]
-    assert parts["vds line"] == pytest.approx(np.trapezoid(np.abs(h) ** 2 * 1e-16, f), rel=1e-9)
+    assert parts["vds line"] == pytest.approx(np.trapezoid(np.abs(h) ** 2 * 1e-16, f), rel=1e-9, abs=0)
     # one integrator's share against kT*xi*Q/C at its own biquad's output, seen through the rest of the cascade
     assert parts["B int1"] > 0.8 * KB * 300 * 20.21 / sc.c_b * 0.85 ** 2
 
@@ -380,7 +380,7 @@ def test_kit_capacitance_columns_known_values():
     cgg, cgd, cmos = (ck.t1_value(k, 0.3) for k in ("cgg_f", "cgd_f", "cmos_f"))
     assert 160e-15 < cgg < 180e-15
     assert 0.45 < cgd / cgg < 0.55
-    assert cmos == pytest.approx(cgg, rel=0.02)
+    assert cmos == pytest.approx(cgg, rel=0.02, abs=0)
 
 
 def test_kit_stale_or_foreign_file_fails(tmp_path, kit_raw):
