@@ -1,13 +1,13 @@
-"""Per-corner budget of livq: tuned drain voltage, idle level, current, swing window, noise factors, output
-noise and supply current, at each corner of signoff/livq.limits.toml, from the kit table kit_params.json.
+"""livq per-corner budget
 
-All figures here come from the model (these equations and the kit's device parameters), not from a circuit.
 Equations: Groenewold, "A High-Dynamic-Range Integrated Continuous-Time Bandpass Filter", Section II eq. (1)
-(triode current and G = muCox*(W/L)*Vds), eq. (2)-(4) (noise factor); the plan (architecture section 3) and the
-design review D2, D5, D6, D9, D10 for the window, the noise parts and the current sum.
+(triode current, G = muCox*(W/L)*Vds) and eq. (2)-(4) (noise factor); the design review D2, D5, D6, D9, D10 and
+R1 for the window, the noise parts, the current sum and the loop delay.
 """
 
+import copy
 from dataclasses import dataclass, field, replace
+
 import numpy as np
 from scipy.optimize import brentq
 
@@ -46,6 +46,7 @@ class Params:
     e_buf: float = design.E_BUF
     r_source: float = design.R_SOURCE_OHM
     c_wire_inv: float = design.C_WIRE_INV_OUT_F
+    n_cq_mos: float = design.N_CQ_MOS
     scale: float = 1.0
 
     def __post_init__(self):
@@ -100,10 +101,34 @@ class CornerBudget:
     noise_simple: float = 0.0
     xi_effective: float = 0.0
     current: dict = field(default_factory=dict)
-    g_tau: float = 0.0   # G*tau of the inverter's output node (F): Cout/k
+    lag_feed: float = 0.0     # Cq lost to T1 feedthrough, 3*Cgd (F)
+    lag_out: float = 0.0      # Cq lost to the inverter's output node, C_other/k (F)
+    c_mos_unit: float = 0.0   # one T1-size MOS unit of Cq (F)
+    c_mos: float = 0.0        # MOS part of Cq, n_cq_mos units (F)
     q_corner: float = 0.0
     peak_db_cq: float = 0.0
     bw_cq: float = 0.0
+    peak_db_mim_only: float = 0.0   # the same with Cq all MIM (no MOS units)
+
+    @property
+    def lag(self):
+        return self.lag_feed + self.lag_out
+
+
+def loop_lag(cgd, cgg, k, c_wire):
+    """Cq lost to the loop's excess phase at the tuned f0 (omega0 = G/C), as (feedthrough, output node).
+
+    Every triode drain is held still, so a device whose gate moves by u draws s*cgg*u from its gate node and
+    puts s*Cgd*u into its drain (Cgd = dQd/dVg). A transconductor's output current is then (G - s*Cgd)*u, a
+    lag omega*Cgd/G, which at omega0 is Cgd/C and costs Cgd of Cq; int1 and int2 each lose their T1's Cgd.
+    In the inverter, KCL at its shared drain x and at its output vi gives
+        vi*(k*G + s*C_other) = -v1*(k*G - s*k*Cgd),  C_other = k*(cgg - Cgd) + cgg + c_wire,
+    so it loses (k*Cgd + C_other)/k. TL's Cgd drops out of C_other because its current returns through the
+    cascode to vi. int2's T1 loads vi with its whole cgg, since the Cgd part goes on into x2 (counted above as
+    int2's own lag) and never returns. Total: 3*Cgd + C_other/k.
+    """
+    c_other = k * (cgg - cgd) + cgg + c_wire
+    return 3 * cgd, c_other / k
 
 
 def _xi_parts(ck, p, vds, g, i1):
@@ -178,48 +203,75 @@ def corner_budget(ck, p=None, f0=design.F0_HZ, bw=design.BW_HZ):
            "bias": p.i_ref + i1 + p.i_amp_int + p.i_bias_aux, "buffer": p.i_buf}
     cur["total"] = sum(cur.values())
 
-    # loop excess delay (design review D2): inverter output node = load device (k units) + int2's T1 gate
-    # + wiring; G*tau = Cout/k comes off Cq. Cq is drawn for typical's G*tau (budget.corners.drawn_cq); here the
-    # MIM part scales with the corner, the gate part does not.
-    cout = (p.k_inv + 1) * m * ck.t1_value("cgg_f", vds) + p.c_wire_inv
-    g_tau = cout / p.k_inv
+    # loop lag and MOS part of Cq at this corner's bias
+    lag_feed, lag_out = loop_lag(m * ck.t1_value("cgd_f", vds), m * ck.t1_value("cgg_f", vds), p.k_inv,
+                                 p.c_wire_inv)
+    c_mos_unit = m * ck.t1_value("cmos_f", vds)
+
     res = CornerBudget(
         name=ck.name, temp_k=ck.temp_k, vdd=ck.vdd, mim_rel=ck.mim_rel, c0=c0c, g=g, vds=vds, vg0=vg0,
         vt_edge=ck.vt_edge, one_plus_delta=opd, f_low=fv(design.VTUNE_MIN_V), f_high=fv(design.VTUNE_MAX_V),
         i1=i1, i1_kit=i1_kit, vdsat3=vdsat3, vdsat4=vdsat4, upper_margin=upper, lower_margin=lower,
         g_at_swing_bottom=ck.t1_value("gm_at_swing_bottom_rel", vds), r=r, xi=xi, e_amp_int=e_int,
         e_amp_inv=e_inv, noise_exact=total, noise_parts=parts, noise_simple=simple, xi_effective=xi_eff,
-        current=cur, g_tau=g_tau)
+        current=cur, lag_feed=lag_feed, lag_out=lag_out, c_mos_unit=c_mos_unit, c_mos=p.n_cq_mos * c_mos_unit)
     return res
 
 
-def drawn_cq(scaling, g_tau_tt):
-    """Drawn Cq of each biquad: Cq' + G*tau (typical's loop delay), design review D2."""
-    return scaling.cq_a + g_tau_tt, scaling.cq_b + g_tau_tt
+def drawn_cq(scaling, tt, n_mos):
+    """MIM part of each biquad's Cq, drawn for typical: Cq'(tt) + lag(tt) - n_mos*cmos(tt)."""
+    out = tuple(cq + tt.lag - n_mos * tt.c_mos_unit for cq in (scaling.cq_a, scaling.cq_b))
+    if min(out) <= 0:
+        raise ValueError(f"{n_mos} MOS units exceed Cq' plus the lag")
+    return out
 
 
-def cq_compensation(results, p=None, f0=design.F0_HZ, bw=design.BW_HZ):
-    """Peak gain and bandwidth at each corner when Cq is drawn for typical's G*tau: Cq'(corner) =
-    Cq_drawn*MIM factor - G*tau(corner). Fills q_corner, peak_db_cq, bw_cq of each result."""
+def cq_peaks(results, n_mos, p=None, f0=design.F0_HZ, bw=design.BW_HZ):
+    """Q, peak gain and bandwidth at each corner with Cq drawn for typical: per corner
+    Cq' = mim_rel*Cq_MIM + n_mos*cmos(corner) - lag(corner). Returns [(q, peak_db, bw_hz)]."""
     p = Params() if p is None else p
     tt = next((r for r in results if r.name == "tt"), None)
     if tt is None:
         raise ValueError("the typical corner tt is needed to draw Cq")
-    sc = cas.NodeScaling(f0, bw, p.c0, p.g_buf)
-    cqa, cqb = drawn_cq(sc, tt.g_tau)
+    mim_a, mim_b = drawn_cq(cas.NodeScaling(f0, bw, p.c0, p.g_buf), tt, n_mos)
+    out = []
     for r in results:
-        csc = cas.NodeScaling(f0, bw, r.c0, p.g_buf)
-        casc = csc.cascade(g=r.g)
-        qa = cqa * r.mim_rel - r.g_tau
-        qb = cqb * r.mim_rel - r.g_tau
+        casc = cas.NodeScaling(f0, bw, r.c0, p.g_buf).cascade(g=r.g)
+        rest = n_mos * r.c_mos_unit - r.lag
+        qa, qb = mim_a * r.mim_rel + rest, mim_b * r.mim_rel + rest
         if qa <= 0 or qb <= 0:
-            raise ValueError(f"corner {r.name}: G*tau exceeds the drawn Cq")
+            raise ValueError(f"corner {r.name}: the lag exceeds the drawn Cq")
         casc = replace(casc, a=replace(casc.a, cq=qa), b=replace(casc.b, cq=qb))
         m = cas.tuned(casc, f0)
-        r.q_corner = casc.a.q
-        r.peak_db_cq = m["peak_db"]
-        r.bw_cq = m["bw_tuned"]
+        out.append((casc.a.q, m["peak_db"], m["bw_tuned"]))
+    return out
+
+
+def cq_compensation(results, p=None, f0=design.F0_HZ, bw=design.BW_HZ):
+    """Fill q_corner, peak_db_cq, bw_cq (the design's MOS units) and peak_db_mim_only (none) of each result."""
+    p = Params() if p is None else p
+    for r, (q, pk, b) in zip(results, cq_peaks(results, p.n_cq_mos, p, f0, bw)):
+        r.q_corner, r.peak_db_cq, r.bw_cq = q, pk, b
+    for r, (_, pk, _) in zip(results, cq_peaks(results, 0, p, f0, bw)):
+        r.peak_db_mim_only = pk
     return results
+
+
+def mim_step_db(kits, n_mos, p=None):
+    """Peak gain per MIM cap step (dB): typical's devices and bias with the MIM factor of the cap-high and of
+    the cap-low corner, Cq drawn for typical; half the difference, high less low."""
+    p = Params() if p is None else p
+    factors = [k.mim_rel for k in kits.values()]
+    hi, lo = max(factors), min(factors)
+    if not hi > 1.0 > lo:
+        raise ValueError("the kits need a cap-high and a cap-low corner")
+    res = [corner_budget(kits["tt"], p)]
+    for f in (hi, lo):
+        ck = copy.copy(kits["tt"])
+        ck.name, ck.mim_rel = f"tt, MIM x{f:.4f}", f
+        res.append(corner_budget(ck, p))
+    peaks = [pk for _, pk, _ in cq_peaks(res, n_mos, p)]
+    return (peaks[1] - peaks[2]) / 2
 
 
 def all_corners(p=None, kit_path=kitmod.KIT_JSON):

@@ -1,22 +1,16 @@
-"""livq design table: the chosen numbers that the cells use, in one place.
-
-Every value here is a choice; the reason is beside it. Figures that follow from these choices (capacitor
-values, tuned drain voltages, noise, current) are computed by the other modules of `budget` and printed by
-`python3 -m budget`; the per-corner figures there come from the model (this package's equations with the
-kit's device parameters in `kit_params.json`), not from a circuit simulation.
-"""
+"""livq design table"""
 
 # --- filter (the specification: 100 kHz centre, 7 kHz bandwidth, fourth-order Butterworth)
 F0_HZ = 100e3
 BW_HZ = 7e3
 
 # --- integrating capacitance. C0 is the capacitance that one integrator's G sees at f0 (C0 = G/(2*pi*f0));
-# biquad A's node totals are C0*f0/fA, biquad B's C0*f0/fB. 23 pF, from the noise row: the smallest whole
+# biquad A's node totals are C0*f0/fA, biquad B's C0*f0/fB. 22 pF, from the noise row: the smallest whole
 # picofarad at which the worst corner's integrated output noise (budget.corners, all five corners, every
 # integrator device scaled with C0) stays within the plan's 0.5 mV budget when the amplifiers' noise densities
 # are AMP_EXCESS_FOR_C0 times their thermal floor (a pair in moderate rather than weak inversion has about 1.25
 # times the floor's density, and flicker noise at 100 kHz is not in it); the 0.1 mV left to the specification's
-# 0.6 mV covers the rest. `python3 -m budget` prints the search (22.3 pF with this table).
+# 0.6 mV covers the rest. `python3 -m budget` prints the search (21.8 pF with this table).
 C0_F = 22e-12
 AMP_EXCESS_FOR_C0 = 1.5
 NOISE_BUDGET_V = 0.5e-3
@@ -31,8 +25,8 @@ OUT_1PCT_MIN_V = 0.300      # the specification's row: rms output at 1% THD
 # measured gain replaces it (peak gain moves 20*log10(g_meas/0.85) dB).
 G_BUF = 0.995
 
-# --- T1, the triode device (nfet_g5v0d10v5), in um. W/L = 5/11.5 tunes typical near Vds = 0.3 V with C0 = 23 pF
-# (budget.corners prints the tuned Vds at every corner); area 57.5 um^2 >= 45 um^2 for oxide (beta) matching
+# --- T1, the triode device (nfet_g5v0d10v5), in um. W/L = 5/12 tunes typical near Vds = 0.3 V with C0 = 22 pF
+# (budget.corners prints the tuned Vds at every corner); area 60 um^2 >= 45 um^2 for oxide (beta) matching
 # (design review D1).
 T1_W_UM = 5.0
 T1_L_UM = 12.0
@@ -94,9 +88,16 @@ I_BIAS_AUX_A = 12e-6    # bias generator's own branches besides its replica: vg0
 I_BUF_A = 10e-6         # source follower into 2 pF (livq_buf: ten 1 uA sink units)
 E_BUF = 15e-9           # buffer input-referred noise density, white, V/sqrt(Hz)
 
-# --- loop excess delay (design review D2): the inverter output node carries the load device's and int2's
-# gate capacitance (from the kit) plus this much (F); G*tau = Cout/k comes off Cq.
+# --- loop excess delay (design review D2, R1): T1's gate-drain feedthrough and the inverter output node's
+# capacitance come off Cq (budget.corners.loop_lag). Besides the gates, that node carries this much (F).
 C_WIRE_INV_OUT_F = 50e-15   # wiring and the cascodes' drain junctions
+
+# --- MOS part of Cq: T1-size nfet_g5v0d10v5 units in each biquad's Cq, gate on v1, source and drain on x2,
+# body on vss. Most of the lag is gate oxide, which does not follow the MIM corner, so the part of Cq that
+# cancels it is oxide too, at T1's size and bias. Four units: in simulation (schematic, tuned, twelve corners)
+# the peak gain then no longer follows the MIM corner (about -0.6 dB per cap step with MIM alone, about 0
+# with the four units). This model's lag is smaller than the cells' (python3 -m budget prints both parts).
+N_CQ_MOS = 4
 
 # --- tuning pin
 VTUNE_MIN_V = 0.10
@@ -121,5 +122,5 @@ def scaling():
 _S = scaling()
 F_A_HZ, F_B_HZ, Q_POLE = _S.fa, _S.fb, _S.q
 C_A_F, C_B_F = _S.c_a, _S.c_b              # C1 = C2 of biquad A, of biquad B (node totals)
-CQ_EFF_A_F, CQ_EFF_B_F = _S.cq_a, _S.cq_b  # Cq' = C/Q (after the loop delay; drawn Cq = Cq' + G*tau)
+CQ_EFF_A_F, CQ_EFF_B_F = _S.cq_a, _S.cq_b  # Cq' = C/Q after the loop delay (drawn: budget.corners.drawn_cq)
 CIN_A_F, CIN_B_F = _S.cin_a, _S.cin_b      # Cin_A = Cq'_A/g_buf, Cin_B = (Q*bw/f0)^2*Cq'_B (= 2.0*Cq'_B)

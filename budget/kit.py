@@ -84,6 +84,7 @@ class CornerKit:
             self.t4 = _table(raw["pfet_t4"], _T4_KEYS, f"{w}.pfet_t4")
             self.t3 = _table(raw["pfet_t3"], _T3_KEYS, f"{w}.pfet_t3")
             self.mim_rel = _num(raw["mim"]["rel_to_tt"], f"{w}.mim.rel_to_tt")
+            self.mim_unit_f = _num(raw["mim"]["c_unit_f"], f"{w}.mim.c_unit_f")
         except (KeyError, TypeError) as e:
             raise KitError(f"{w}: missing entry {e}") from None
         if not 1.0 < self.one_plus_delta < 2.0:

@@ -1,7 +1,4 @@
-"""Tests of budget/: published numbers, known answers, worst-case picks in both orders, and inputs that must fail.
-
-Run: python3 -m pytest tests/test_budget.py -q   (reads the committed budget/kit_params.json; runs no ngspice)
-"""
+"""Budget tests"""
 
 import copy
 import json
@@ -490,6 +487,86 @@ def test_worst_picks_in_both_orders():
         cor.worst([a, R("c", float("nan"))], "noise_exact")
     with pytest.raises(ValueError):
         cor.worst([], "noise_exact")
+
+
+# ---------------------------------------------------------------- loop lag and the MOS part of Cq (D2, R1)
+
+def test_loop_lag_hand_numbers():
+    # Cgd 80 fF, cgg 170 fF, 50 fF of wiring: C_other = k*(170 - 80) + 170 + 50
+    feed, out = cor.loop_lag(80e-15, 170e-15, 2.0, 50e-15)
+    assert feed == pytest.approx(240e-15, rel=1e-12, abs=0)
+    assert out == pytest.approx(400e-15 / 2, rel=1e-12, abs=0)
+    feed3, out3 = cor.loop_lag(80e-15, 170e-15, 3.0, 50e-15)
+    assert feed3 == pytest.approx(240e-15, rel=1e-12, abs=0)
+    assert out3 == pytest.approx(490e-15 / 3, rel=1e-12, abs=0)
+
+
+def test_loop_lag_against_node_equations():
+    # One biquad from KCL at every node, each x held: a gate at u draws s*cgg*u and puts s*cgd*u into its drain;
+    # each cascode carries what its x node needs. Q from the poles gives the lost Cq as Cq - C/Q.
+    g, c, k, cq = 13.8e-6, 22e-12, 2.0, 1.5e-12
+    cgd, cgg, cw = 83e-15, 170e-15, 50e-15
+    # rows: v1, v2, vi nodes; columns: v1, v2, vi; M(s) = m0 + s*m1
+    m0 = np.array([[0, g, 0], [0, 0, g], [k * g, 0, k * g]])
+    m1 = np.array([[c, -cgd, 0],
+                   [-cq, c, -cgd],
+                   [-k * cgd, 0, cw + k * cgg + cgg - k * cgd]])
+    from scipy.linalg import eigvals
+    poles = eigvals(m0, -m1)
+    w0 = g / c
+    pole = min(poles[np.isfinite(poles)], key=lambda z: abs(abs(z) - w0))
+    q = abs(pole) / (-2 * pole.real)
+    feed, out = cor.loop_lag(cgd, cgg, k, cw)
+    assert cq - c / q == pytest.approx(feed + out, rel=0.01, abs=0)
+
+
+@pytest.fixture(scope="module")
+def kits():
+    return kit.load()
+
+
+def test_drawn_cq_and_corner_cq(results):
+    by = {r.name: r for r in results}
+    tt, sh = by["tt"], by["ss_hot"]
+    sc = design.scaling()
+    mim_a, mim_b = cor.drawn_cq(sc, tt, design.N_CQ_MOS)
+    assert mim_a == pytest.approx(sc.cq_a + tt.lag_feed + tt.lag_out - 4 * tt.c_mos_unit, rel=1e-12, abs=0)
+    # the model at tt: 1.116 pF of Cq' + 0.445 pF of lag - 4 x 0.170 pF of MOS
+    assert tt.lag == pytest.approx(0.445e-12, abs=0.01e-12)
+    assert tt.c_mos == pytest.approx(0.679e-12, abs=0.01e-12)
+    assert mim_a == pytest.approx(0.882e-12, abs=0.01e-12)
+    # per corner: Q = C_A*mim_rel/(mim_rel*Cq_MIM + N*cmos - lag)
+    c_a = cas.NodeScaling(design.F0_HZ, design.BW_HZ, sh.c0, design.G_BUF).c_a
+    assert sh.q_corner == pytest.approx(c_a / (mim_a * sh.mim_rel + 4 * sh.c_mos_unit - sh.lag), rel=1e-9)
+    assert tt.peak_db_cq == pytest.approx(0.0, abs=0.01)
+    assert tt.peak_db_mim_only == pytest.approx(0.0, abs=0.01)
+    with pytest.raises(ValueError):
+        cor.drawn_cq(sc, tt, 20)                              # more MOS than Cq' plus the lag
+
+
+def test_mos_part_narrows_peak_spread(results):
+    spread = lambda key: max(getattr(r, key) for r in results) - min(getattr(r, key) for r in results)
+    assert spread("peak_db_cq") < 0.6 * spread("peak_db_mim_only")
+    # model: 0.49 against 1.10 dB
+    assert spread("peak_db_cq") == pytest.approx(0.49, abs=0.05)
+    assert spread("peak_db_mim_only") == pytest.approx(1.10, abs=0.05)
+
+
+def test_mim_step_sensitivity_changes_sign(kits):
+    # model: -0.49 dB per cap step with MIM alone; the four MOS units (0.68 pF) outweigh this model's 0.45 pF of
+    # lag, so the sign turns and the size halves (+0.24 dB)
+    mim_only = cor.mim_step_db(kits, 0)
+    with_mos = cor.mim_step_db(kits, design.N_CQ_MOS)
+    assert mim_only == pytest.approx(-0.49, abs=0.05)
+    assert with_mos == pytest.approx(+0.24, abs=0.05)
+    assert abs(with_mos) < 0.6 * abs(mim_only)
+    # about 2.6 units cancel this model's lag
+    assert abs(cor.mim_step_db(kits, 2.6)) < 0.05
+
+
+def test_mim_step_needs_cap_corners(kits):
+    with pytest.raises(ValueError):
+        cor.mim_step_db({"tt": kits["tt"], "ss_hot": kits["ss_hot"]}, 4)
 
 
 @pytest.mark.parametrize("bad", [dict(c0=-23e-12), dict(k_inv=float("nan")), dict(i_amp_int=-1e-6)])
