@@ -1,11 +1,8 @@
-"""Reading and checking budget/kit_params.json (written by `python3 -m budget.kit_params`).
-
-Every accessor raises on a missing corner, a missing or non-finite value, or a table generated for other device
-sizes than the design table's, so that a stale or garbled file cannot pass silently.
-"""
+"""Kit table reader"""
 
 import json
 import math
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -13,15 +10,16 @@ import numpy as np
 from budget import design
 
 KIT_JSON = Path(__file__).resolve().parent / "kit_params.json"
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "livq.limits.toml"
 
 _NFET_KEYS = ("vds_v", "vg0_v", "mucox_a_per_v2", "gm_s", "gds_s", "id_a", "vth_v", "cgg_f",
-              "sid_100k_a2_per_hz", "gm_at_swing_bottom_rel")
+              "sid_100k_a2_per_hz", "gm_at_swing_bottom_rel", "cgd_f", "cmos_f")
 _T4_KEYS = ("id_ua", "vsg_v", "vdsat_v", "gm_s", "sid_100k_a2_per_hz")
 _T3_KEYS = ("id_ua", "vdsat_v")
 
 
 class KitError(ValueError):
-    """kit_params.json is missing, stale or garbled."""
+    """kit_params.json is missing, stale (other device sizes) or garbled: every accessor raises it."""
 
 
 def _num(x, what, positive=True):
@@ -54,6 +52,21 @@ def _table(d, keys, what):
     return out
 
 
+def limits_corners(path=LIMITS):
+    """The corners of the locked limits file (name, process, vdd, temp, res, cap)."""
+    with open(path, "rb") as fh:
+        lim = tomllib.load(fh)
+    out = []
+    for c in lim.get("corner", []):
+        for k in ("name", "process", "vdd", "temp"):
+            if k not in c:
+                raise ValueError(f"{path}: a corner lacks {k}")
+        out.append(c)
+    if not out:
+        raise ValueError(f"{path}: no corners")
+    return out
+
+
 class CornerKit:
     """One corner's device parameters, with interpolation in the tuned Vds (T1) or the current (PMOS)."""
 
@@ -71,12 +84,15 @@ class CornerKit:
             self.t4 = _table(raw["pfet_t4"], _T4_KEYS, f"{w}.pfet_t4")
             self.t3 = _table(raw["pfet_t3"], _T3_KEYS, f"{w}.pfet_t3")
             self.mim_rel = _num(raw["mim"]["rel_to_tt"], f"{w}.mim.rel_to_tt")
+            self.mim_unit_f = _num(raw["mim"]["c_unit_f"], f"{w}.mim.c_unit_f")
         except (KeyError, TypeError) as e:
             raise KitError(f"{w}: missing entry {e}") from None
         if not 1.0 < self.one_plus_delta < 2.0:
             raise KitError(f"{w}: body factor 1+delta = {self.one_plus_delta} outside (1, 2)")
         if not 0.5 < self.mim_rel < 1.5:
             raise KitError(f"{w}: MIM corner factor {self.mim_rel} outside (0.5, 1.5)")
+        if np.any(self.t1["cgd_f"] >= self.t1["cgg_f"]):
+            raise KitError(f"{w}: T1 feedthrough cgd_f not below its gate capacitance cgg_f")
         self.temp_k = self.temp_c + 273.15
 
     def _t1(self, key, vds):
@@ -131,7 +147,6 @@ def load(path=KIT_JSON, corners=None):
     if not isinstance(table, dict) or not table:
         raise KitError(f"{path}: no corners")
     if corners is None:
-        from budget.corners import limits_corners
         corners = [c["name"] for c in limits_corners()]
     missing = [c for c in corners if c not in table]
     if missing:
