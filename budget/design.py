@@ -20,9 +20,8 @@ CURRENT_BUDGET_A = 240e-6   # the plan's supply-current budget
 CURRENT_LIMIT_A = 280e-6    # the specification's row (3.3 V, 27 C)
 OUT_1PCT_MIN_V = 0.300      # the specification's row: rms output at 1% THD
 
-# --- buffer: source-follower gain assumed for the node scaling (Cin_A = Cq'_A/g_buf). 0.85: the middle of the
-# 0.8 to 0.9 that a follower gives with (0.9) or without (0.75 to 0.8) its body on its source; the buffer bench's
-# measured gain replaces it (peak gain moves 20*log10(g_meas/0.85) dB).
+# --- buffer: source-follower gain for the node scaling (Cin_A = Cq'_A/g_buf). 0.995: the follower's gain with
+# its body on its source, 0.994 to 0.996 over the corners (benches/blk_buf.sp, schematic).
 G_BUF = 0.995
 
 # --- T1, the triode device (nfet_g5v0d10v5), in um. W/L = 5/12 tunes typical near Vds = 0.3 V with C0 = 22 pF
