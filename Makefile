@@ -4,6 +4,8 @@
 #   make test      the project's own tests (budget, bench measurements)
 #   make check     CI: the tests, then `signoff run` whole on each configuration in signoff/, then the pending list
 #   make thd-tt    the slowest bench (thd) alone at typical
+#   make crossings the shortest benches at the crossings of signoff/extra/crossings.toml (outside CI)
+#   make mismatch  100 mismatch samples of the ac bench at tt and ff_cold (outside CI)
 # signoff is the sign-off command of this machine kind; only its SIGNOFF PASS is signed off.
 
 PYTHON ?= python3
@@ -11,7 +13,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := tune ac function noise supply
 
-.PHONY: all run budget test check thd-tt
+.PHONY: all run budget test check thd-tt crossings mismatch
 
 all: run
 
@@ -34,3 +36,14 @@ check: test
 
 thd-tt:
 	$(SIGNOFF) sim signoff/livq.toml thd --corner tt
+
+CROSSINGS := ss_hot_lorc,ss_cold_lorc,ss_cold_hv,ff_cold_hirc,ff_hot_hirc,sf_hot,fs_cold
+CROSS_BENCHES := ac tune noise stab thd blk_int blk_buf blk_biquads
+
+crossings:
+	$(SIGNOFF) sim signoff/extra/crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	  --out build/crossings
+
+mismatch:
+	$(SIGNOFF) sim signoff/livq.toml ac --corner tt --samples 100 --out build/mismatch/tt
+	$(SIGNOFF) sim signoff/livq.toml ac --corner ff_cold --samples 100 --out build/mismatch/ff_cold

@@ -174,3 +174,12 @@ distortion at ff_cold is an open point of the thd row.
   valid modelname"), and a resistor in series with the compensation capacitor for a lead zero, which made the
   loop gain flat above the zero (the OTA's gm times R is above 1) and crossed at 28 to 34 MHz with negative
   margin at ss_cold, vtune 0.6 V.
+
+## The budget's loop delay left out T1's feedthrough
+- Seen: the budget predicted a third of the MIM-corner spread of the peak gain that the ac bench showed.
+- Cause: its loop delay counted only the inverter's output node (Cout/k); T1's gate-drain feedthrough in both
+  integrators and the inverter was missing, and ngspice's operating-point cgd of BSIM4 (dQg/dVd) is not the
+  feedthrough into a held drain (dQd/dVg, 83 fF against 68 fF at tt and vds 0.3 V).
+- Fix: lag = 3 Cgd + C_other/k with both read from AC terminal currents at 100 kHz, and the MOS part of Cq in
+  the model (`python3 -m budget`). The model's lag (0.45 pF) is still about half of what the trimmed cells
+  cancel; the rest is the regulating loop's finite gain at 100 kHz, which the budget does not model.
