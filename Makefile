@@ -2,16 +2,20 @@
 #   make           the tuned filter at typical: its figures from the tune, ac, function, noise and supply benches
 #   make budget    the Python error budget's design numbers and per-corner table
 #   make test      the project's own tests (budget, bench measurements)
-#   make check     CI: the tests, then `signoff run` whole on each configuration in signoff/, then the pending list
+#   make check     CI: the tests and the layout, then `signoff run` whole on each configuration in signoff/, then
+#                  the pending list
 #   make thd-tt    the slowest bench (thd) alone at typical
+#   make layout    biquad A's GDS (build/gds/livq_bqa.gds), which signoff/bqa.toml checks
+#   make layout-plot  its plot, doc/layout_bqa.png
 # signoff is the sign-off command of this machine kind; only its SIGNOFF PASS is signed off.
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := tune ac function noise supply
 
-.PHONY: all run budget test check thd-tt
+.PHONY: all run budget test check thd-tt layout layout-plot
 
 all: run
 
@@ -24,7 +28,7 @@ budget:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	@set -e; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  $(SIGNOFF) run $$c; \
@@ -34,3 +38,9 @@ check: test
 
 thd-tt:
 	$(SIGNOFF) sim signoff/livq.toml thd --corner tt
+
+layout:
+	$(PYTHON_EXE) layout/biquad.py
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py
