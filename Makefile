@@ -2,18 +2,22 @@
 #   make           the tuned filter at typical: its figures from the tune, ac, function, noise and supply benches
 #   make budget    the Python error budget's design numbers and per-corner table
 #   make test      the project's own tests (budget, bench measurements)
-#   make check     CI: the tests, then `signoff run` whole on each configuration in signoff/, then the pending list
+#   make check     CI: the tests and the layout, then `signoff run` whole on each configuration in signoff/, then
+#                  the pending list
 #   make thd-tt    the slowest bench (thd) alone at typical
+#   make layout    biquad A's GDS (build/gds/livq_bqa.gds), which signoff/bqa.toml checks
+#   make layout-plot  its plot, doc/layout_bqa.png
 #   make crossings the shortest benches at the crossings of signoff/extra/crossings.toml (outside CI)
 #   make mismatch  100 mismatch samples of the ac bench at tt and ff_cold (outside CI)
 # signoff is the sign-off command of this machine kind; only its SIGNOFF PASS is signed off.
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := tune ac function noise supply
 
-.PHONY: all run budget test check thd-tt crossings mismatch
+.PHONY: all run budget test check thd-tt layout layout-plot crossings mismatch
 
 all: run
 
@@ -26,7 +30,7 @@ budget:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	@set -e; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  $(SIGNOFF) run $$c; \
@@ -47,3 +51,10 @@ crossings:
 mismatch:
 	$(SIGNOFF) sim signoff/livq.toml ac --corner tt --samples 100 --out build/mismatch/tt
 	$(SIGNOFF) sim signoff/livq.toml ac --corner ff_cold --samples 100 --out build/mismatch/ff_cold
+
+layout:
+	$(PYTHON_EXE) layout/biquad.py
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py
+
