@@ -16,13 +16,13 @@ Vo out vo dc 0 ac 0
 XI in x out g vdd 0 vbp vbpc vbl livq_int
 XA vds x g vdd 0 vba livq_amp
 XCQ vo x sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=6
-XCQT vo x sky130_fd_pr__cap_mim_m3_1 W=10 L=1.52
+XCQT vo x sky130_fd_pr__cap_mim_m3_1 W=10 L=4.13
 XCQMA x vo x 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCQMB x vo x 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCQMC x vo x 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCQMD x vo x 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCI vo x sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=10
-XCIT vo x sky130_fd_pr__cap_mim_m3_1 W=10 L=3.83
+XCIT vo x sky130_fd_pr__cap_mim_m3_1 W=10 L=6.93
 .control
 set num_threads=1
 foreach vt 0.10 0.20 0.30 0.40 0.50 0.60

@@ -13,7 +13,7 @@ XDUT in out vdd 0 vds vbp vbpc vba vbl livq_bqa
 
 * load: biquad B's input capacitor into its held drain
 XCL out xl sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=10
-XCLT out xl sky130_fd_pr__cap_mim_m3_1 W=10 L=3.83
+XCLT out xl sky130_fd_pr__cap_mim_m3_1 W=10 L=6.93
 Exl xl 0 vds 0 1
 
 .control

@@ -26,13 +26,13 @@ Ip_int1 0 a_int1 dc 0 ac 0
 XI2 vgc x2 vgc b_int2 vdd 0 vbp vbpc vbl livq_int
 XA2 vds x2 a_int2 vdd 0 vba livq_amp
 XCQ vgc x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=6
-XCQT vgc x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=1.52
+XCQT vgc x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=4.13
 XCQMA x2 vgc x2 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCQMB x2 vgc x2 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCQMC x2 vgc x2 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCQMD x2 vgc x2 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCI vgc x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=10
-XCIT vgc x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=3.83
+XCIT vgc x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=6.93
 Vp_int2 b_int2 a_int2 dc 0 ac 0
 Ip_int2 0 a_int2 dc 0 ac 0
 * inverter, output free (it sets its own level through its load device), loaded by an integrator's gate
@@ -45,6 +45,16 @@ Vp_inv b_inv a_inv dc 0 ac 0
 Ip_inv 0 a_inv dc 0 ac 0
 XL vo xl vgc gl vdd 0 vbp vbpc vbl livq_int
 XAL vds xl gl vdd 0 vba livq_amp
+* wire loads as on biquad B, from biquad A's extraction
+CWX1 x1 0 216f
+CWG1 b_int1 0 148f
+CKG1 x1 b_int1 45.9f
+CWX2 x2 0 280f
+CWG2 b_int2 0 148f
+CKG2 x2 b_int2 46f
+CWXV xv 0 135f
+CWGV b_inv 0 143f
+CKGV xv b_inv 37f
 .control
 set num_threads=1
 set lg_list = ( rep int1 int2 inv )

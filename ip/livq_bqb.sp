@@ -24,7 +24,7 @@ XC2T v2 vss sky130_fd_pr__cap_mim_m3_1 W=10 L=2.67
 
 * Cq: MIM near C/Q plus four T1-size MOS units for the oxide share of the lag
 XCQ out x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=6
-XCQT out x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=1.52
+XCQT out x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=4.13
 XCQMA x2 out x2 vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCQMB x2 out x2 vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCQMC x2 out x2 vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -32,17 +32,31 @@ XCQMD x2 out x2 vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.
 
 * Cin: peak gain Cin/Cq' = 2
 XCI in x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=10
-XCIT in x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=3.83
+XCIT in x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=6.93
 
-* wire loads, estimated
-CWV1 out vss 40f
-CWV2 v2 vss 40f
-CWVI vi vss 20f
-CWX2 x2 vss 30f
-CWX1 x1 vss 10f
-CWXV xv vss 20f
-CWG1 g1 vss 5f
-CWG2 g2 vss 5f
-CWGV gv vss 10f
+* wire loads: biquad A's extraction (signoff extract, C only), amplifier nodes taken as ground
+CWV1 out vss 519f
+CWV2 v2 vss 526f
+CWVI vi vss 45f
+CWX1 x1 vss 216f
+CWX2 x2 vss 280f
+CWXV xv vss 135f
+CWG1 g1 vss 148f
+CWG2 g2 vss 148f
+CWGV gv vss 143f
+CWIN in vss 109f
+CKQ out x2 30.4f
+CKI in x2 20f
+CKIO in out 11.2f
+CKO1 out x1 6.3f
+CKOV out vi 8f
+CKOV2 out v2 4.8f
+CKV2 v2 vi 8.3f
+CKV2X v2 x2 8.2f
+CKG1 x1 g1 45.9f
+CKG2 x2 g2 46f
+CKGV xv gv 37f
+CKXV vi xv 13.3f
+CKGI vi gv 9.7f
 
 .ends livq_bqb

@@ -435,7 +435,7 @@ def mim_array(cell, x, y, columns, c1, c2, cq, cin):
 # Placement of livq_bqa
 
 # C1, C2, Cq and Cin: units and trim length, as XC1 and XC1T and so on in ip/livq_bqa.sp
-CAPACITORS = {"c1": (88, 2.97), "c2": (108, 7.08), "cq": (6, 4.02), "cin": (5, 4.11)}
+CAPACITORS = {"c1": (87, 9.27), "c2": (108, 3.19), "cq": (6, 6.88), "cin": (5, 4.60)}
 COLUMNS = 29                # of the capacitor array, about as wide as the circuits below it
 BIAS = ["vss", "vdd", "vds", "vba", "vbp", "vbpc", "vbl"]
 LINE = 1.0                  # m4 lines between blocks

@@ -341,3 +341,14 @@ def test_jigs_carry_biquad_b_current_inputs(bench, far, x):
     assert mos_b and mos_j == mos_b, f"MOS part of Cq: jig {mos_j} against biquad B {mos_b}"
 
 
+
+
+def test_stab_jig_carries_biquad_b_wire_loads():
+    """The stab jig's x and cascode-gate nodes carry the wire loads of ip/livq_bqb.sp (biquad A's extraction)."""
+    bqb = (ROOT / "ip" / "livq_bqb.sp").read_text()
+    jig = (ROOT / "benches" / "stab.sp").read_text()
+    for name in ("CWX1", "CWG1", "CKG1", "CWX2", "CWG2", "CKG2", "CWXV", "CWGV", "CKGV"):
+        m = re.search(rf"^{name} \S+ \S+ (\S+)$", bqb, re.M)
+        j = re.search(rf"^{name} \S+ \S+ (\S+)$", jig, re.M)
+        assert m and j, f"{name} missing in ip/livq_bqb.sp or benches/stab.sp"
+        assert j.group(1) == m.group(1), f"{name}: jig {j.group(1)} against biquad B {m.group(1)}"
