@@ -11,7 +11,7 @@ set tune_hi = 0.60
 .control
 
 * centre at the nominal vtune, untuned
-alter Vtune dc = 0.305
+alter Vtune dc = 0.314
 ac dec 400 10k 1meg
 let m = db(v(out)/v(src))
 let pku = -1000

@@ -1,36 +1,111 @@
-Second review of the plan: cases that held
-===========================================
+Design review table
+===================
 
-Cases found by reading the plan and the specification, each run here with the shortest simulation that
-shows it. Only the cases that held for the plan are entered; the project's answer to each is beside it.
+The plan was reviewed before any circuit (D1 to D10), a second time after the first cut of the cells
+(case 1), and the first release was reviewed on the schematic at five corners and six crossings (R1 to R4).
+Each row gives the failing case, how much it matters, what was done, and the test, row or run that covers it.
+Rows are in ``signoff/livq.toml`` (its locked limits and the project's own rows) and ``signoff/bqa.toml``;
+"run" figures come from ``signoff run signoff/livq.toml`` on this tree (biquad A extracted, C only, the rest
+schematic); "model" figures from ``python3 -m budget``.
 
-Case 1: raising k does not reduce the noise of the inverter's amplifier
-------------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
 
-**The case.** The inverter's two triode devices share one drain, which its regulating amplifier holds. The
-amplifier's input noise moves that drain, and with it the current of both devices at once, so it reaches the
-inverter's output as 2 (g_ds1/G) times the noise voltage whatever k is: k cancels. The plan budgeted the
-inverter's share as xi_inv/k, amplifier included, and chose k = 2.5 partly for that.
-
-**It held.** Run: ``signoff sim signoff/livq.toml noise --corner ff_cold`` (integrated output noise, 1 kHz to
-1 MHz, schematic) on scratch copies of the committed cells that differ only in the inverter (k = 3: three T1
-units in each triode device, six PMOS, cascode and bleed units):
-
-=====================================  ===============
-inverter                               output noise
-=====================================  ===============
-k = 2, one amplifier                   679.9 uV
-k = 3, one amplifier                   677.8 uV
-k = 2, four amplifiers in parallel     548.6 uV
-k = 3, four amplifiers in parallel     522.7 uV
-=====================================  ===============
-
-One more unit of k cut 0.3% of the noise with one amplifier (and costs two more units of supply current per
-inverter); four amplifiers in parallel (four times the gm) cut 19%.
-
-**Fixed.** The budget books the inverter amplifier's share without 1/k (``budget/corners.py``; the test
-``test_inverter_amplifier_share_does_not_fall_with_k`` in ``tests/test_budget.py`` shows that raising k leaves
-that term alone). The inverter uses k = 2 and four amplifiers (``livq_ampv``) in parallel on its shared drain;
-their offset does not reach the inverter's gain, so they are small devices sized for noise per area. The
-locked noise row holds the case at ff_cold, its worst corner for this term (smallest tuned vds, largest
-g_ds1/G), and the project's own row ``inverter_noise_ff_cold`` in ``signoff/livq.toml`` names it.
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - D1
+     - 1 % of f_B/f_A moves the tuned peak 1.7 dB; a 5 mV amplifier offset gives 3 to 4 dB of peak-gain sigma.
+     - High
+     - Regulating amplifier pairs of 4000 um2 each; the inverter's two triode devices share one drain, so its
+       gain is a size ratio.
+     - ``tests/test_budget.py`` (1.75 dB per 1 %, model); rows peak_gain_sigma at tt, ff_cold and ss_hot
+       (0.24, 0.38 and 0.19 dB, run); ``benches/blk_biquads.sp`` with ``--samples``.
+   * - D2
+     - The loop's excess delay takes G·tau off Cq; a phase-lead resistor tracks only at typical.
+     - High
+     - No resistor. Cq is a capacitor ratio: a MIM part near C/Q and a MOS part of T1's oxide for the lag
+       that comes from oxide (see R1).
+     - Budget lag = 3 Cgd + C_other/k with its tests (model); rows bandwidth and peak_gain at five corners.
+   * - D3
+     - With only biquad A extracted, its parasitics move f_A alone: 0.1 % of C_A/C_B is 0.17 dB.
+     - High
+     - A's C1 and C2 units trimmed to its extraction; B's schematic carries A's extracted wire loads; bottom
+       plates of C1 and C2 on vss.
+     - Row stagger_ratio, f_B/f_A within 0.1 % of 1.0507 (1.0511, run); ``signoff/bqa.toml`` (DRC, LVS, the
+       extracted biquad's Q).
+   * - D4
+     - The window \|1/A0 - phi\| <= 1/700 was misstated, and the two biquads' errors do not add.
+     - Medium
+     - The window is derived in the budget. An integrator alone misses it (phi 0.63 deg); its lag is
+       compensated in Cq, which is why R1 mattered.
+     - ``tests/test_budget.py`` reproduces de Heij's example (113.4, 4409 Hz, 57.02 MHz); ``blk_int`` prints
+       A0 and phi.
+   * - D5
+     - ff_cold's small tuned vds gives a noise factor of 21 to 28 per integrator.
+     - High
+     - Vg0 tracks vds with the least overdrive; amplifiers sized for noise at ff_cold.
+     - Row noise at five corners (404 to 521 uV, run) and inverter_noise_ff_cold (503 uV).
+   * - D6
+     - At ss_hot a fixed Vg0 leaves too little swing; a follower with its body on vss has a gain of 0.75.
+     - High
+     - Vg0 = vds + Vgs of a diode on the replica's drain; the follower's body on its source.
+     - Row out_1pct_thd at five corners (329 to 548 mV, run); ``benches/blk_buf.sp``.
+   * - D7
+     - The start-up bench passes a dead circuit.
+     - High
+     - settle_us is printed only when the filter then works (current, idle levels, a burst).
+     - Row startup (437 to 581 us, run); the planted fault ``replica_bleed_missing``, caught. Three other
+       slips were tried on the first release and not caught (vbp's capacitor on vss, the vbpc start-up current
+       left out, every bleed left out).
+   * - D8
+     - The tuning search had no bracket, no count limit and could read a stale measure.
+     - Medium
+     - Regula falsi between the Vtune ends, at most 12 AC runs, measures preset before reading.
+     - Tests of ``benches/tune.inc`` (straight, falling, flattened, failing, unreachable).
+   * - D9
+     - The corners missed hot with low MIM capacitance.
+     - Medium
+     - A fifth locked corner, ff_hot.
+     - Every row at five corners.
+   * - D10
+     - The supply-current items did not add up.
+     - Low
+     - Recomputed from the budget's device equations.
+     - Budget sum (model); row supply_current (239 uA at tt, run).
+   * - Case 1
+     - Raising k does not cut the inverter amplifier's noise, which moves both triode devices at once
+       (ff_cold: 680 uV with k = 2, 678 uV with k = 3, one amplifier).
+     - Medium
+     - Four amplifiers in parallel on the inverter's shared drain (549 uV then).
+     - Row inverter_noise_ff_cold; ``test_inverter_amplifier_share_does_not_fall_with_k``.
+   * - R1
+     - Peak gain follows the MIM corner: -1.18 to +1.09 dB over the five corners and crossings, because 0.4 pF
+       of each Cq cancelled lag from oxide.
+     - High
+     - Four T1-size MOS capacitors (gate on v1, channel on x2) take the oxide share of Cq, and every capacitor is
+       drawn from one 10 um MIM unit. The rest of the spread follows temperature (the regulating loop's finite
+       gain at 100 kHz).
+     - Peak gain -0.51 to +0.51 dB over the five corners and seven crossings (``doc/crossings.md``); rows
+       peak_gain and bandwidth; the budget's MIM-corner test.
+   * - R2
+     - Peak-gain sigma 0.71 dB at ff_cold, where the tuned vds is least.
+     - High
+     - Amplifier pairs from 800 to 4000 um2 each, compensation from 2.9 to 5 pF for the phase margin.
+     - Rows peak_gain_sigma_ff_cold and peak_gain_sigma_ss_hot (30 samples); 100 samples at tt and ff_cold in
+       ``doc/mismatch.md``.
+   * - R3
+     - The tuning rows print the range of a filter that stops working near an end.
+     - Medium
+     - ``benches/range.inc`` prints the ends only when the filter also tunes to 90 and 112 kHz with its peak
+       within 1.5 dB and its bandwidth 6 to 8 % of the centre.
+     - Tests of ``range.inc`` on ``tests/cases/tune_range.sp`` (a filter dying at either end prints nothing).
+   * - R4
+     - Recovery from overload rested on one scratch run; the bleed's note claimed 1 V of cover.
+     - Medium
+     - Bench ``overload``; the bleed's note corrected (0.44 to 0.96 uA, 0.56 to 0.82 V peak on v1). No corner
+       latched, so no cell changed.
+     - Row overload_recovery at five corners (126 to 434 us, run).

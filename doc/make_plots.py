@@ -1,4 +1,4 @@
-"""Generator of doc/response.png: the tuned response of livq at the five corners (schematic).
+"""Generator of doc/response.png: the tuned response of livq at the five corners (biquad A extracted).
 
 Runs `signoff sim signoff/livq.toml blk_response --corner C` for each corner of the locked limits, reads the
 response.txt that benches/blk_response.sp writes in each run's folder, and plots gain against frequency.
@@ -52,10 +52,10 @@ def main():
         ax.grid(True, which="both", lw=0.3)
     ax2.axhline(-3, color="k", lw=0.5, ls=":")
     ax1.legend(fontsize=7)
-    fig.text(0.01, 0.01, "schematic (transistors, kit passives); signoff sim ... blk_response; doc/make_plots.py",
+    fig.text(0.01, 0.01, "biquad A extracted (C only), the rest schematic; signoff sim ... blk_response; doc/make_plots.py",
              fontsize=6)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
-    out = ROOT / "docs" / "response.png"
+    out = ROOT / "doc" / "response.png"
     fig.savefig(out)
     print(f"wrote {out}")
 

@@ -183,3 +183,18 @@ distortion at ff_cold is an open point of the thd row.
 - Fix: lag = 3 Cgd + C_other/k with both read from AC terminal currents at 100 kHz, and the MOS part of Cq in
   the model (`python3 -m budget`). The model's lag (0.45 pF) is still about half of what the trimmed cells
   cancel; the rest is the regulating loop's finite gain at 100 kHz, which the budget does not model.
+
+## Biquad A's layout
+- Magic counted met4 over a MIM top plate as met4 over the met3 bottom plate (about 9 fF a 10 um unit), so
+  full met4 top plates extracted 1.17 pF from out to vss and 1.32 pF from v2 to vss. Fix: each top plate is
+  contacted along one 2 um met4 strip; out and v2 then extract 0.59 and 0.55 pF of wiring.
+- Side-by-side met5 buses of out and v2 coupled 13 fF in a test array, about 18 % of Q (a phase error of
+  omega*C/G, 0.0046 rad per 100 fF). Fix: the v2 bus on the far side of the array, vss shields between rows
+  (4.8 fF left).
+- Magic's latch-up rules (diffusion within 15 um of a tap) ruled out the pair's 40 um fingers. Fix: 20 um
+  fingers with tap bars between stacked rows.
+- A placement step put half-pairs where a trim had taken a cell, so C1's centroid sat 0.1 column off the
+  array centre. Fix: whole pairs first, any odd unit last.
+- With the extraction in, f_B/f_A read 1.0756 and the bandwidth 9.9 kHz at tt (A's nodes gained about
+  0.52 pF of wiring, B's none). Fix: biquad B's schematic carries A's extracted loads, and A's C1 and C2
+  units and the Cq and Cin trims were retrimmed (row stagger_ratio: 1.0511).
