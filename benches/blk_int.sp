@@ -1,9 +1,6 @@
-* livq block bench (no row): the integrator's transconductor. livq_bias with its replica amplifier sets the
-* lines; one livq_int with its livq_amp, its triode drain x loaded by biquad B's current-input capacitors (the
-* larger pair; far ends on AC grounds), its input at vg0 and its output held at vg0 by a source (an AC short
-* standing for the integrating node). At each vtune of a sweep over the range: G and its phase at 100 kHz
-* (output current over input voltage), the output conductance at 1 kHz, A0 = G/g_out, and the integrator's
-* quality 1/|1/A0 - phi| (phi = phase lag at 100 kHz in rad; design review D4 asks for >= 700).
+* livq blk_int: integrator G, A0 and phase
+* One livq_int with its amplifier, x loaded by biquad B's current inputs, input and output held at vg0.
+* At each vtune it prints G and its phase lag at 100 kHz, A0 = G/g_out at 1 kHz and 1/|1/A0 - phi|.
 Vdd vdd 0 {vdd}
 Vtune vtune 0 0.3
 Iref vdd iref 5u

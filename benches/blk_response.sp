@@ -1,7 +1,6 @@
-* livq block bench (no row): the tuned response for the datasheet's plot. Tunes to 100 kHz (benches/tune.inc),
-* then writes gain (dB, from the source's open-circuit voltage to the output pin) against frequency, 20 kHz to
-* 500 kHz, to response.txt, and 85 to 115 kHz on a linear grid to passband.txt, in the run's folder
-* (doc/make_plots.py reads them). Prints f0_khz.
+* livq blk_response: tuned response for the plot
+* Writes the gain from src to out, 20 to 500 kHz, to response.txt and 85 to 115 kHz to passband.txt in the
+* run's folder, for doc/make_plots.py.
 .include benches/fixture.inc
 Vsig src 0 dc 1.65 ac 1
 .control

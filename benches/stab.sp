@@ -1,13 +1,7 @@
-* livq stab: least phase margin of the IP's local loops at both ends of the Vtune range (row loop_stability).
-* Each regulated-cascode loop is broken at its amplifier's output port (livq_amp's out, before the cascode
-* gate) by Middlebrook's double injection (benches/loopgain.inc):
-*   rep:  the replica loop of livq_bias (its livq_amp and ports xr, gr), as wired in livq
-*   int1: an integrator whose x carries nothing else (int1 of a biquad)
-*   int2: an integrator with biquad B's current inputs on x (Cq and Cin of livq_bqb, the larger pair)
-*   inv:  the inverter with its four amplifiers in parallel, loaded by an integrator's gate
-* The jigs use the real cells; the integrator and inverter outputs are held at vg0 (an AC ground standing for
-* the 20 pF integrating node), the transconductor inputs at vg0. Prints pm_deg (the least margin) only when
-* every loop gave one; each loop's margin is in the log.
+* livq stab: phase margin of the local loops
+* Each regulated-cascode loop (the replica, int1, int2 with biquad B's current inputs, the inverter with its
+* four amplifiers) is broken at its amplifier's output by benches/loopgain.inc, at both Vtune ends. The jigs
+* hold integrator outputs and inputs at vg0, and carry the x and gate wire loads of biquad A's extraction.
 Vdd vdd 0 {vdd}
 Vtune vtune 0 0.3
 Iref vdd iref 5u

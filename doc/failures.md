@@ -2,7 +2,8 @@
 
 Each failure met while designing livq, with its cause and its fix. Figures name the run that showed them;
 "scratch run" means a plain ngspice deck outside the project (kit models loaded as `signoff sim` loads them),
-with ideal bias lines or a stand-in follower where that is said. All figures are from the schematic.
+with ideal bias lines or a stand-in follower where that is said. Figures are from the schematic, except those
+of biquad A's layout (its extraction, C only) and of the budget (model).
 
 ## livq_amp: input pair in triode (first cut)
 - Seen: an integrator alone at tt, vds 0.3 V (scratch run, ideal bias lines): the triode drain x settled at
@@ -176,7 +177,7 @@ distortion at ff_cold is an open point of the thd row.
   margin at ss_cold, vtune 0.6 V.
 
 ## The budget's loop delay left out T1's feedthrough
-- Seen: the budget predicted a third of the MIM-corner spread of the peak gain that the ac bench showed.
+- Seen: the budget (model) predicted a third of the MIM-corner spread of the peak gain that the ac bench showed.
 - Cause: its loop delay counted only the inverter's output node (Cout/k); T1's gate-drain feedthrough in both
   integrators and the inverter was missing, and ngspice's operating-point cgd of BSIM4 (dQg/dVd) is not the
   feedthrough into a held drain (dQd/dVg, 83 fF against 68 fF at tt and vds 0.3 V).
@@ -195,6 +196,6 @@ distortion at ff_cold is an open point of the thd row.
   fingers with tap bars between stacked rows.
 - A placement step put half-pairs where a trim had taken a cell, so C1's centroid sat 0.1 column off the
   array centre. Fix: whole pairs first, any odd unit last.
-- With the extraction in, f_B/f_A read 1.0756 and the bandwidth 9.9 kHz at tt (A's nodes gained about
+- With the extraction in (blk_biquads at tt, biquad A extracted), f_B/f_A read 1.0756 and the bandwidth 9.9 kHz at tt (A's nodes gained about
   0.52 pF of wiring, B's none). Fix: biquad B's schematic carries A's extracted loads, and A's C1 and C2
   units and the Cq and Cin trims were retrimmed (row stagger_ratio: 1.0511).
