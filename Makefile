@@ -8,7 +8,8 @@
 #   make layout    biquad A's GDS (build/gds/livq_bqa.gds), which signoff/bqa.toml checks
 #   make layout-plot  its plot, doc/layout_bqa.png
 #   make crossings the shortest benches at the crossings of signoff/extra/crossings.toml (outside CI)
-#   make mismatch  100 mismatch samples of the ac bench at tt and ff_cold (outside CI)
+#   make mismatch  100 mismatch samples of the ac bench at tt and ff_cold (outside CI, doc/records/mismatch.md)
+#   make records   every long sweep, each with its record in doc/records/ (outside CI)
 # signoff is the sign-off command of this machine kind; only its SIGNOFF PASS is signed off.
 
 PYTHON ?= python3
@@ -17,7 +18,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := tune ac function noise supply
 
-.PHONY: all run budget test check thd-tt layout layout-plot crossings mismatch
+.PHONY: all run budget test check thd-tt layout layout-plot crossings mismatch records
 
 all: run
 
@@ -48,9 +49,14 @@ crossings:
 	$(SIGNOFF) sim signoff/extra/crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	  --out build/crossings
 
-mismatch:
-	$(SIGNOFF) sim signoff/livq.toml ac --corner tt --samples 100 --out build/mismatch/tt
-	$(SIGNOFF) sim signoff/livq.toml ac --corner ff_cold --samples 100 --out build/mismatch/ff_cold
+RECORDS := f0_vtune noise_density mismatch
+
+mismatch: record-mismatch
+
+records: $(addprefix record-,$(RECORDS))
+
+record-%:
+	$(PYTHON) benches/sweep/records.py $*
 
 layout:
 	$(PYTHON_EXE) layout/biquad.py

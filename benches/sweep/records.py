@@ -104,38 +104,48 @@ def record_noise_density():
     write_record("noise_density", "Output noise density", [cmd], body, failures)
 
 
-# --- 100 mismatch samples at tt (transistors) -------------------------------------------------------------------
+# --- 100 mismatch samples at tt and ff_cold (transistors) ------------------------------------------------------
+
+MISMATCH_CORNERS = ["tt", "ff_cold"]
+
 
 def record_mismatch():
-    out = "build/records/mismatch"
-    cmd, rc, text = signoff_sim("signoff/livq.toml", "ac", ["tt"], out, ["--samples", "100"])
-    failures = [] if rc == 0 else [f"signoff sim exited with status {rc}"]
-    samples = {k: [] for k in ("peak_db", "bw_khz", "f0_khz")}
-    for n in range(1, 101):
-        figs = figures(ROOT / out / "spec" / "ac" / f"tt_sample_{n}" / "run.log")
-        if not all(k in figs for k in samples):
-            failures.append(f"sample {n}: no tuned figures")
-            continue
-        for k in samples:
-            samples[k].append(figs[k])
-    body = ["The ac bench at tt, 100 fixed-seed mismatch samples, each tuned to 100 kHz; biquad A extracted",
-            "(C only), the rest schematic. The standard error of a sigma from n samples is sigma/sqrt(2(n - 1)).", "",
-            "| figure | samples | mean | sigma | its standard error | least | most |", "|---|---|---|---|---|---|---|"]
-    for k, vals in samples.items():
-        if len(vals) < 2:
-            continue
-        n = len(vals)
-        mean = sum(vals) / n
-        sigma = math.sqrt(sum((v - mean) ** 2 for v in vals) / (n - 1))
-        body.append(f"| {k} | {n} | {mean:.4g} | {sigma:.3g} | {sigma / math.sqrt(2 * (n - 1)):.2g} | "
-                    f"{min(vals):.4g} | {max(vals):.4g} |")
-    write_record("mismatch_tt", "Mismatch, 100 samples at tt", [cmd], body, failures)
+    commands, failures = [], []
+    body = ["The ac bench, 100 fixed-seed mismatch samples at each corner, each tuned to 100 kHz; biquad A",
+            "extracted (C only), the rest schematic. ff_cold has the least tuned vds, where the regulating",
+            "amplifiers' offsets weigh most. Sigma is the sample standard deviation; its standard error from n",
+            "samples is sigma/sqrt(2(n - 1)).", "",
+            "| corner | figure | samples | mean | sigma | its standard error | least | most |",
+            "|---|---|---|---|---|---|---|---|"]
+    for corner in MISMATCH_CORNERS:
+        out = f"build/records/mismatch/{corner}"
+        cmd, rc, text = signoff_sim("signoff/livq.toml", "ac", [corner], out, ["--samples", "100", "-j", "3"])
+        commands.append(cmd)
+        if rc != 0:
+            failures.append(f"{corner}: signoff sim exited with status {rc}")
+        samples = {k: [] for k in ("peak_db", "bw_khz", "f0_khz")}
+        for n in range(1, 101):
+            figs = figures(ROOT / out / "spec" / "ac" / f"{corner}_sample_{n}" / "run.log")
+            if not all(k in figs for k in samples):
+                failures.append(f"{corner} sample {n}: no tuned figures")
+                continue
+            for k in samples:
+                samples[k].append(figs[k])
+        for k, vals in samples.items():
+            if len(vals) < 2:
+                continue
+            n = len(vals)
+            mean = sum(vals) / n
+            sigma = math.sqrt(sum((v - mean) ** 2 for v in vals) / (n - 1))
+            body.append(f"| {corner} | {k} | {n} | {mean:.4g} | {sigma:.3g} | {sigma / math.sqrt(2 * (n - 1)):.2g} | "
+                        f"{min(vals):.4g} | {max(vals):.4g} |")
+    write_record("mismatch", "Mismatch, 100 samples", commands, body, failures)
 
 
 RECORD_MAKERS = {
     "f0_vtune": record_f0_vtune,
     "noise_density": record_noise_density,
-    "mismatch_tt": record_mismatch,
+    "mismatch": record_mismatch,
 }
 
 
