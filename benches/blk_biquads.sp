@@ -1,9 +1,8 @@
-* livq block bench (no row): each biquad of the tuned filter on its own. Tunes the whole filter to 100 kHz
-* (benches/tune.inc), then reads biquad A from the source to its output va, and biquad B from va to vb:
-* centre (geometric mean of the -3 dB frequencies), pole Q (centre over -3 dB bandwidth) and peak gain, and
-* the ratio f_B/f_A that the stagger tuning rests on (1.0507 by design; design review D1, D3).
+* livq blk_biquads each biquad tuned
 .include benches/fixture.inc
 Vsig src 0 dc 1.65 ac 1
+
+* tune the filter to 100 kHz
 .control
 set num_threads=1
 set tune_target = 100e3
@@ -14,6 +13,8 @@ set tune_hi = 0.60
 .include benches/tune.inc
 .control
 if $tuned = 1
+
+* read A from src to va, B from va to vb
   ac lin 4001 70k 140k
   let ma = db(v(xdut.va)/v(src))
   let mb = db(v(xdut.vb)/v(xdut.va))
@@ -25,6 +26,8 @@ if $tuned = 1
   meas ac fa2 when ma=tha fall=last
   meas ac fb1 when mb=thb rise=1
   meas ac fb2 when mb=thb fall=last
+
+* compute centres, Q and ratio
   let fa = sqrt(fa1*fa2)
   let fb = sqrt(fb1*fb2)
   let qa = fa/(fa2 - fa1)
@@ -32,6 +35,8 @@ if $tuned = 1
   let fa_khz = fa/1e3
   let fb_khz = fb/1e3
   let ratio_ba = fb/fa
+
+* print the figures
   echo "fa_khz = $&fa_khz"
   echo "fb_khz = $&fb_khz"
   echo "ratio_ba = $&ratio_ba"

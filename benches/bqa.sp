@@ -1,12 +1,16 @@
-* livq bqa: biquad A alone, tuned to its own centre
+* livq bqa biquad A alone
 .include ip/livq_bqa.sp
 .include ip/livq_bias.sp
 .include ip/livq_amp.sp
+
+* bias
 Vdd vdd 0 {vdd}
 Vtune vtune 0 0.3
 Iref vdd iref 5u
 XBIAS vtune iref vdd 0 vds vg0 vbp vbpc vba vbs vbl xr gr livq_bias
 XBAMP vds xr gr vdd 0 vba livq_amp
+
+* biquad A from the 1 kOhm source
 Vsig src 0 dc 1.65 ac 1
 Rsrc src in 1k
 XDUT in out vdd 0 vds vbp vbpc vba vbl livq_bqa
@@ -16,6 +20,7 @@ XCL out xl sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=10
 XCLT out xl sky130_fd_pr__cap_mim_m3_1 W=10 L=6.93
 Exl xl 0 vds 0 1
 
+* tune to A's centre
 .control
 set num_threads=1
 set tune_target = 97.555e3

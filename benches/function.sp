@@ -1,9 +1,8 @@
-* livq function: the tuned filter passing a 100 mV rms, 100 kHz tone (transient; row function_tt).
-* Tunes first (benches/tune.inc, AC), then a transient: the tone starts at t = 0 from the operating point, the
-* last 10 periods after 600 us are analysed (benches/tone.inc). gain_db is the output fundamental over
-* the source's open-circuit fundamental. Prints f0_khz and gain_db only when the tuning converged.
+* livq function 100 mV rms tone
 .include benches/fixture.inc
 Vsig src 0 dc 1.65 ac 1 sin(1.65 0.141421 100k)
+
+* tune to 100 kHz
 .control
 set num_threads=1
 set tune_target = 100e3
@@ -12,6 +11,8 @@ set tune_lo = 0.10
 set tune_hi = 0.60
 .endc
 .include benches/tune.inc
+
+* pass the tone
 .control
 set tone_f0 = 100e3
 set tone_amp = 0.141421
@@ -19,6 +20,8 @@ set tone_dc = 1.65
 set tone_search = 0
 .endc
 .include benches/tone.inc
+
+* print the gain
 .control
 if $tuned = 1
   let gain_db = 20*log10($h1_out/$h1_src)

@@ -1,9 +1,8 @@
-* livq noise: integrated output noise from 1 kHz to 1 MHz (.noise, tuned; row noise). The 1 kOhm source
-* resistance is in the circuit and so in the total (benches/noisemeas.inc).
-* Tunes first (benches/tune.inc). Prints f0_khz, vn_uv and the spot noise at 100 kHz only when the tuning
-* converged.
+* livq noise output noise, 1 kHz to 1 MHz
 .include benches/fixture.inc
 Vsig src 0 dc 1.65 ac 1
+
+* tune to 100 kHz
 .control
 set num_threads=1
 set tune_target = 100e3
@@ -12,10 +11,14 @@ set tune_lo = 0.10
 set tune_hi = 0.60
 .endc
 .include benches/tune.inc
+
+* integrate the output noise
 .control
 if $tuned = 1
 .endc
 .include benches/noisemeas.inc
+
+* print the figures
 .control
   if $nm_ok = 1
     let f0k = $f0_tuned/1e3

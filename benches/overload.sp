@@ -1,11 +1,12 @@
-* livq overload: recovery after a large input
-* The source drives 1.5 V peak at 100 kHz from 200 to 500 us, then at 200 kHz to 800 us, through a
-* behavioural source in series with Vsig (so src stays the open-circuit voltage), and 1.5 ms of quiet follow
-* before a 100 mV rms burst. recover_us is printed only when the working checks pass.
+* livq overload recovery
 .include benches/fixture.inc
+
+* Add the overload below Vsig, in series, so that src stays the source's open-circuit voltage.
 Vsig src ovl dc 1.65 ac 1 sin(1.65 0.141421 100k 2.3m)
 Bov ovl 0 V = time < 200e-6 ? 0 : time < 500e-6 ? 1.5*sin(2*pi*100e3*(time - 200e-6)) : time < 800e-6 ? 1.5*sin(2*pi*200e3*(time - 500e-6)) : 0
 .save v(out) v(src) v(xdut.va) v(xdut.vb) v(xdut.vg0) i(Vdd)
+
+* tune to 100 kHz
 .control
 set num_threads=1
 set tune_target = 100e3
@@ -19,7 +20,7 @@ set ov_ok = 0
 if $tuned = 1
   echo "overload: tuned to $f0_tuned Hz at vtune $vt_tuned V"
 
-* overload, quiet and burst in one run
+* run the overload, quiet and burst
   let ov_t0 = 800e-6
   let ov_q1 = ov_t0 + 1.3e-3
   let ov_q2 = ov_t0 + 1.5e-3
@@ -32,10 +33,11 @@ if $tuned = 1
   set ov_b2s = "$&ov_b2"
   tran 50n $ov_b2s 0 50n
 
-* idle current before the overload
+* read the idle current
   meas tran ov_idle avg i(Vdd) from=100e-6 to=200e-6
   set ov_idles = "$&ov_idle"
 
+* check settling and the working filter
   set st_t0 = "$ov_t0s"
   set st_f1 = "$ov_q1s"
   set st_f2 = "$ov_q2s"
@@ -50,6 +52,8 @@ if $tuned = 1
 .include benches/settle.inc
 .include benches/harm.inc
 .include benches/working.inc
+
+* print the recovery time
 .control
   echo "overload: current/idle $wk_ir, va-vg0 $wk_da mV, vb-vg0 $wk_db mV, burst gain $wk_g dB, settling $st_us us, working $wk_ok"
   set ov_ok = $wk_ok

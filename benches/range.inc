@@ -1,8 +1,7 @@
 * livq tuning range check
-* The ends of the Vtune range count only when the filter also tunes to 90 and to 112 kHz and works there
-* (peak gain within 1.5 dB, -3 dB bandwidth 6 to 8 % of the centre), so a filter that dies near an end
-* prints no range. Needs tune_tol, tune_lo and tune_hi; prints f_low_khz, f_high_khz and vtune_100k_v.
 .control
+
+* tune to 100 kHz, keeping both ends
 set tune_target = 100e3
 .endc
 .include benches/tune.inc
@@ -14,7 +13,7 @@ if $tuned = 1
   echo "vtune_100k_v = $vt_tuned"
 end
 
-* tune to each inner point and check the passband
+* tune to 90 and 112 kHz and check the passband
 foreach rg_target 90e3 112e3
   set tune_target = $rg_target
 .endc
@@ -49,6 +48,7 @@ foreach rg_target 90e3 112e3
 end
 
 * print the ends only for a working filter
+* A filter that tunes to both ends but dies near one must print no range.
 if $rg_works = 1
   if $rg_lo gt 0
     let rg_x = $rg_lo/1e3

@@ -1,22 +1,24 @@
-* livq stab: phase margin of the local loops
-* Each regulated-cascode loop (the replica, int1, int2 with biquad B's current inputs, the inverter with its
-* four amplifiers) is broken at its amplifier's output by benches/loopgain.inc, at both Vtune ends. The jigs
-* hold integrator outputs and inputs at vg0, and carry the x and gate wire loads of biquad A's extraction.
+* livq stab local loop margins
 Vdd vdd 0 {vdd}
 Vtune vtune 0 0.3
 Iref vdd iref 5u
+
+* replica, broken at its amplifier
 XBIAS vtune iref vdd 0 vds vg0 vbp vbpc vba vbs vbl xr b_rep livq_bias
 XBAMP vds xr a_rep vdd 0 vba livq_amp
 Vp_rep b_rep a_rep dc 0 ac 0
 Ip_rep 0 a_rep dc 0 ac 0
-* copies of vg0 for the jigs' inputs and outputs (bench elements)
+
+* hold the jigs' inputs and outputs at vg0
 Eg vgc 0 vg0 0 1
+
 * int1
 XI1 vgc x1 vgc b_int1 vdd 0 vbp vbpc vbl livq_int
 XA1 vds x1 a_int1 vdd 0 vba livq_amp
 Vp_int1 b_int1 a_int1 dc 0 ac 0
 Ip_int1 0 a_int1 dc 0 ac 0
-* int2 with biquad B's Cq and Cin on x (sizes as in ip/livq_bqb.sp), their far ends on AC grounds
+
+* int2, loaded by biquad B's Cq and Cin
 XI2 vgc x2 vgc b_int2 vdd 0 vbp vbpc vbl livq_int
 XA2 vds x2 a_int2 vdd 0 vba livq_amp
 XCQ vgc x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=6
@@ -29,7 +31,8 @@ XCI vgc x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=10
 XCIT vgc x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=6.93
 Vp_int2 b_int2 a_int2 dc 0 ac 0
 Ip_int2 0 a_int2 dc 0 ac 0
-* inverter, output free (it sets its own level through its load device), loaded by an integrator's gate
+
+* inverter, output free to set its own level, loaded by an integrator
 XV vgc vo xv b_inv vdd 0 vbp vbpc vbl livq_inv
 XAV1 vds xv a_inv vdd 0 vba livq_ampv
 XAV2 vds xv a_inv vdd 0 vba livq_ampv
@@ -39,7 +42,8 @@ Vp_inv b_inv a_inv dc 0 ac 0
 Ip_inv 0 a_inv dc 0 ac 0
 XL vo xl vgc gl vdd 0 vbp vbpc vbl livq_int
 XAL vds xl gl vdd 0 vba livq_amp
-* wire loads as on biquad B, from biquad A's extraction
+
+* wire loads as on biquad B (A's extraction)
 CWX1 x1 0 216f
 CWG1 b_int1 0 148f
 CKG1 x1 b_int1 45.9f
@@ -49,12 +53,16 @@ CKG2 x2 b_int2 46f
 CWXV xv 0 135f
 CWGV b_inv 0 143f
 CKGV xv b_inv 37f
+
+* break each loop at both vtune ends
 .control
 set num_threads=1
 set lg_list = ( rep int1 int2 inv )
 set lg_vtunes = ( 0.10 0.60 )
 .endc
 .include benches/loopgain.inc
+
+* print the least margin
 .control
 if $lg_ok = 1
   echo "pm_deg = $lg_min"

@@ -1,10 +1,9 @@
-* livq startup: settling after a supply ramp
-* The reference current rises with the supply (5 uA x vdd(t)/vdd). Each ramp (10 us, then 1 ms) is followed
-* by 1.5 ms of quiet and a 100 mV rms burst; settle_us, the worse ramp, is printed only when both pass the
-* working checks of benches/working.inc.
+* livq startup settling after a supply ramp
 .include ip/livq_bqa.sp
 .include ip/livq_bqb.sp
 .include ip/livq.sp
+
+* reference current rises with the supply
 Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 Giref vdd iref vdd 0 {5u/vdd}
 Vtune vtune 0 0.3
@@ -12,6 +11,8 @@ Vsig src 0 dc 1.65 ac 1 sin(1.65 0 100k)
 Rsrc src in 1k
 XDUT in out vtune iref vdd 0 livq
 Cload out 0 2p
+
+* tune to 100 kHz
 .control
 set num_threads=1
 set tune_target = 100e3
@@ -23,7 +24,7 @@ set tune_hi = 0.60
 .control
 set su_all = 0
 if $tuned = 1
-* the operating point uses the supply's DC value (full supply); the idle run holds it constant
+* read the idle current at full supply
   op
   let su_vdd = v(vdd)
   set su_vdds = "$&su_vdd"
@@ -35,6 +36,8 @@ if $tuned = 1
   set su_idles = "$&su_idle"
   destroy $curplot
   setplot const
+
+* ramp in 10 us, then 1 ms, each with quiet and a burst
   set su_all = 1
   let su_worst = 0
   foreach su_tr 10e-6 1e-3
@@ -51,6 +54,8 @@ if $tuned = 1
     alter @Vdd[pwl] = [ 0 0 $su_t0s $su_vdds ]
     alter @Vsig[sin] = [ 1.65 0.141421 100k $su_q2s ]
     tran 50n $su_b2s 0 50n
+
+* check settling and the working filter
     set st_t0 = "$su_t0s"
     set st_f1 = "$su_q1s"
     set st_f2 = "$su_q2s"
@@ -65,6 +70,8 @@ if $tuned = 1
 .include benches/settle.inc
 .include benches/harm.inc
 .include benches/working.inc
+
+* keep the worse ramp
 .control
     echo "startup: ramp $su_tr s: current/idle $wk_ir, va-vg0 $wk_da mV, vb-vg0 $wk_db mV, burst gain $wk_g dB, settling $st_us us, working $wk_ok"
     if $wk_ok = 0
@@ -78,6 +85,8 @@ if $tuned = 1
     destroy all
   end
 end
+
+* print the settling time
 if $su_all = 1
   echo "settle_us = $&su_worst"
 else

@@ -1,15 +1,7 @@
-* livq tone measurement, included by the transient benches (function, thd) after tuning.
-* Each run: a tone of amplitude th_a on Vsig (sin source, DC level tone_dc, frequency tone_f0) from t = 0;
-* tran saves only the last 10 periods after 600 us, which benches/harm.inc analyses.
-* tone_search = 0: one run at tone_amp. tone_search = 1: at most 6 runs that bracket THD = 1%: start at
-* tone_amp, step by 1.5x up or down until THD crosses 1%, then interpolate log(THD) against log(amplitude)
-* inside the bracket and run there, until a run's THD lies within 1% of 1% or the bracket's THDs lie within
-* 20% of each other.
-* Inputs (variables): tone_f0 (Hz), tone_amp (V peak), tone_dc (V), tone_search (0 or 1), tuned (the bench
-* runs nothing when it is 0). Outputs (variables): thd_pct, h1_out, h1_src (V peak) of the last run;
-* tone_found = 1 and out1pct_mv (rms output fundamental at THD = 1%: the run within 1% of it, else
-* interpolated inside the bracket) when found.
+* livq tone measurement
 .control
+
+* preset the search
 set tone_found = 0
 let th_n = 0
 let th_a = $tone_amp
@@ -25,6 +17,8 @@ let th_oex = -1
 if $tuned = 0
   let th_done = 1
 end
+
+* run the tone, keeping the 10 periods after 600 us
 while th_done = 0
   set th_as = "$&th_a"
   alter @Vsig[sin] = [ $tone_dc $th_as $tone_f0 ]
@@ -38,6 +32,8 @@ while th_done = 0
   set hm_t2 = "$th_t2"
 .endc
 .include benches/harm.inc
+
+* bracket 1 % THD
 .control
   destroy $curplot
   setplot const
@@ -55,11 +51,15 @@ while th_done = 0
       let th_thi = $thd_pct
       let th_ohi = $h1_out
     end
+
+* stop on a run within 1 % of the target
     if abs(ln($thd_pct)) lt 0.01
       let th_done = 1
       let th_exact = 1
       let th_oex = $h1_out
     end
+
+* interpolate log(THD) in log(amplitude) once bracketed, else step by 1.5
     if (th_alo gt 0) and (th_ahi gt 0) and (th_done eq 0)
       if abs(th_thi/th_tlo - 1) lt 0.2
         let th_done = 1
@@ -74,11 +74,15 @@ while th_done = 0
         let th_a = th_a/1.5
       end
     end
+
+* stop after 6 runs
     if th_n ge 6
       let th_done = 1
     end
   end
 end
+
+* interpolate the rms output at 1 % THD
 if $tone_search = 1
   if th_exact = 1
     let th_out = 1000*th_oex/sqrt(2)

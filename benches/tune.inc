@@ -1,14 +1,7 @@
-* livq tuning search (design review D8), included by every tuned bench after its circuit.
-* Regula falsi (Illinois variant) on f0(vtune) - tune_target between the two ends of the Vtune range:
-* at most 12 AC runs in all (the two ends included); stops within tune_tol of the target. Each AC run's
-* measures are set to a sentinel before they are read, so a failed measure is never read as an old value.
-* f0 is the geometric mean of the two -3 dB frequencies around the peak of the response at node out
-* relative to the source's open-circuit voltage (node src), as the locked limits define it.
-* Inputs (variables, set by the bench before this file): tune_target (Hz), tune_tol (Hz), tune_lo and
-* tune_hi (V), and the AC source Vsig with "ac 1". Outputs (variables): tuned = 1 when converged (else 0),
-* vt_tuned, f0_tuned (Hz), and f_at_lo, f_at_hi (Hz, -1 when that end's measure failed).
-* A bench prints its figures only when tuned = 1.
+* livq tuning search
 .control
+
+* preset the search
 set tuned = 0
 set f_at_lo = -1
 set f_at_hi = -1
@@ -21,6 +14,8 @@ let tn_n = 0
 let tn_v = tn_lo
 let tn_fail = 0
 let tn_done = 0
+
+* try both ends, then regula falsi
 while tn_done = 0
   if tn_n = 0
     let tn_v = tn_lo
@@ -31,11 +26,14 @@ while tn_done = 0
   if tn_n gt 1
     let tn_v = (tn_lo*tn_ghi - tn_hi*tn_glo)/(tn_ghi - tn_glo)
   end
+
+* measure the centre out over src
   set tn_vs = "$&tn_v"
   setplot const
   alter Vtune dc = $tn_vs
   ac dec 400 10k 1meg
   let tn_m = db(v(out)/v(src))
+* Preset each measure before reading it, because a failed meas keeps its old value.
   let tn_pk = -1000
   let tn_f1 = -1
   let tn_f2 = -1
@@ -57,6 +55,8 @@ while tn_done = 0
   else
     let tn_g = $tn_fs - $tune_target
   end
+
+* keep the ends, which must bracket the target
   if tn_n = 0
     if $tn_oks = 1
       set f_at_lo = "$tn_fs"
@@ -73,6 +73,8 @@ while tn_done = 0
       let tn_fail = 1
     end
   end
+
+* stop within tune_tol, else halve the stale end's value (Illinois)
   if tn_n gt 1
     if abs(tn_g) le $tune_tol
       set tuned = 1
@@ -97,6 +99,8 @@ while tn_done = 0
       end
     end
   end
+
+* stop after 12 runs or a failure
   let tn_n = tn_n + 1
   if tn_fail = 1
     let tn_done = 1
@@ -105,6 +109,8 @@ while tn_done = 0
     let tn_done = 1
   end
 end
+
+* leave vtune at the tuned value
 if $tuned = 0
   echo "tune: no convergence; no figure is printed"
 else

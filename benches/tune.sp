@@ -1,6 +1,8 @@
-* livq tune: tuning range and spread before tuning
+* livq tune range and untuned centre
 .include benches/fixture.inc
 Vsig src 0 dc 1.65 ac 1
+
+* check the range
 .control
 set num_threads=1
 set tune_tol = 100
@@ -10,7 +12,7 @@ set tune_hi = 0.60
 .include benches/range.inc
 .control
 
-* centre at the nominal vtune, untuned
+* read the untuned centre at nominal vtune
 alter Vtune dc = 0.314
 ac dec 400 10k 1meg
 let m = db(v(out)/v(src))

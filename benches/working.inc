@@ -1,19 +1,22 @@
 * livq working checks after a disturbance
-* Needs wk_q1 and wk_q2 (the quiet window, s), wk_idle (A) and the results of harm.inc and settle.inc.
-* Working means supply current within 20 % of idle, both biquad outputs within 50 mV of vg0 and the burst
-* at 0 +- 1.5 dB. Sets wk_ir, wk_da and wk_db (mV), wk_g (dB) and wk_ok.
 .control
 set wk_ok = 0
-* preset the measures so that one that fails reads as a failed check, never as an old value
+
+* preset the measures
+* Preset them so that a failed measure reads as a failed check, never as an old value.
 let wk_i = 0
 let wk_va = 0
 let wk_vb = 0
 let wk_vg = 1
+
+* average current and levels over the quiet window
 meas tran wk_i avg i(Vdd) from=$wk_q1 to=$wk_q2
 meas tran wk_va avg v(xdut.va) from=$wk_q1 to=$wk_q2
 meas tran wk_vb avg v(xdut.vb) from=$wk_q1 to=$wk_q2
 meas tran wk_vg avg v(xdut.vg0) from=$wk_q1 to=$wk_q2
-* a verdict that cannot be computed (an input missing) stays 0
+
+* judge current, levels and burst gain
+* A verdict that cannot be computed (an input missing) stays 0.
 let wk_okv = 0
 let wk_gv = 20*log10($h1_out/$h1_src)
 let wk_irv = wk_i/$wk_idle

@@ -198,11 +198,20 @@ def _verdict_lines(res, kits):
     return out
 
 
+def _progress(text):
+    print(text, file=sys.stderr, flush=True)
+
+
 def report(kit_path=kit.KIT_JSON):
+    _progress("reading the kit table")
     names = [c["name"] for c in kit.limits_corners()]
     kits = kit.load(kit_path, names)
+
+    _progress("budgeting each corner")
     res = [cor.corner_budget(kits[n]) for n in names]
     cor.cq_compensation(res)
+
+    _progress("writing the design table and the verdicts")
     sc = d.scaling()
     tt = next(r for r in res if r.name == "tt")
     lines = ["livq error budget (python3 -m budget). Model figures: these equations with the kit table "

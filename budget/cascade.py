@@ -1,17 +1,8 @@
-"""The livq cascade: pole positions, node scaling, transfer functions, peak gain and bandwidth, stagger sensitivity.
+"""livq cascade model
 
-Sources:
-- Groenewold, "A High-Dynamic-Range Integrated Continuous-Time Bandpass Filter", Section III eq. (5)-(6): the
-  low-pass-to-bandpass transformation s'' = (s^2 + w0^2)/(s*wc) of a normalized Butterworth prototype;
-  Section IV eq. (10)-(12): a biquad whose inputs are capacitive currents into the integrators' current inputs.
-- The plan's biquad (architecture, section 1): int2 (gate = vi, current input x2 <- Cq from v1 and Cin from the
-  input) drives v2 on C2; int1 (gate = v2) drives v1 on C1; the inverter makes vi = -g_inv*v1. With integrator
-  functions I1 = G1/(s*C1), I2 = G2/(s*C2) (each multiplied by its non-ideal factor, see quality.py):
-      v1 = -I1*(v2 + e1)
-      v2 = -I2*(vi + e2 - (s*Cq/G2)*v1 - (s*Cin/G2)*vin)
-  so that, ideal,  H = v1/vin = -s*G1*Cin / (s^2*C1*C2 + s*G1*Cq + g_inv*G1*G2):
-  w0 = sqrt(g_inv*G1*G2/(C1*C2)), Q = sqrt(g_inv*G1*G2*C1*C2)/(G1*Cq), peak gain Cin/Cq.
-  e1, e2 are voltages added at the integrators' gates (noise, or the equivalent of a current at x).
+Sources: Groenewold, "A High-Dynamic-Range Integrated Continuous-Time Bandpass Filter", Section III eq. (5)-(6)
+(low-pass to bandpass transformation of a Butterworth prototype) and Section IV eq. (10)-(12) (a biquad with
+capacitive current inputs).
 """
 
 from dataclasses import dataclass, field, replace
@@ -89,6 +80,7 @@ class Biquad:
     def __post_init__(self):
         _check_pos(g1=self.g1, g2=self.g2, c1=self.c1, c2=self.c2, cq=self.cq, cin=self.cin, g_inv=self.g_inv)
 
+    # ideal H = v1/vin = -s*G1*Cin/(s^2*C1*C2 + s*G1*Cq + g_inv*G1*G2)
     @property
     def f0(self):
         return np.sqrt(self.g_inv * self.g1 * self.g2 / (self.c1 * self.c2)) / TWO_PI
@@ -103,6 +95,7 @@ class Biquad:
 
     def solve(self, s, vin, e1=0.0, e2=0.0):
         """Node voltages (v1, v2, vi) for input vin and gate-referred sources e1, e2 at complex frequency s."""
+        # v1 = -I1*(v2 + e1), v2 = -I2*(vi + e2 - (s*Cq/G2)*v1 - (s*Cin/G2)*vin), vi = -g_inv*v1
         i1 = self.g1 / (s * self.c1) * self.int1.factor(s, self.g1 / self.c1)
         i2 = self.g2 / (s * self.c2) * self.int2.factor(s, self.g2 / self.c2)
         a = s * self.cq / self.g2
@@ -164,14 +157,13 @@ class NodeScaling:
         if abs(qa - qb) > 1e-9 * qa:
             raise ValueError("the two pole pairs of a Butterworth bandpass have equal Q")
         self.q = qa
-        # One G for both biquads (one Vds): f_i = G/(2*pi*C_i), so C_A/C_B = fB/fA and C0 = G/(2*pi*f0).
+        # one G for both biquads, so C_A/C_B = fB/fA
         self.c_a = self.c0 * self.f0 / self.fa
         self.c_b = self.c0 * self.f0 / self.fb
-        # Q = sqrt(C1*C2)/Cq' with C1 = C2 = C (Groenewold, Section IV: capacitive current inputs).
+        # Q = sqrt(C1*C2)/Cq' (Groenewold, Section IV)
         self.cq_a = self.c_a / self.q
         self.cq_b = self.c_b / self.q
-        # Scaling: A's output v1 peaks at Cin_A/Cq'_A = 1/g_buf; the cascade peak (at f0) must be 1/g_buf before
-        # the buffer, so B's peak gain is 1/(product of the two normalized biquads at f0) = (Q*bw/f0)^2 (= 2.0014).
+        # scale A's v1 and the cascade to peak at 1/g_buf, so B's gain is (Q*bw/f0)^2 (2.0014)
         self.gain_b = (self.q * self.bw / self.f0) ** 2
         self.cin_a = self.cq_a / self.g_buf
         self.cin_b = self.gain_b * self.cq_b

@@ -1,8 +1,7 @@
 """livq per-corner budget
 
-Equations: Groenewold, "A High-Dynamic-Range Integrated Continuous-Time Bandpass Filter", Section II eq. (1)
-(triode current, G = muCox*(W/L)*Vds) and eq. (2)-(4) (noise factor); the design review D2, D5, D6, D9, D10 and
-R1 for the window, the noise parts, the current sum and the loop delay.
+Source: Groenewold, "A High-Dynamic-Range Integrated Continuous-Time Bandpass Filter", Section II eq. (1)
+(triode current, G = muCox*(W/L)*Vds) and eq. (2)-(4) (noise factor).
 """
 
 import copy
@@ -116,16 +115,9 @@ class CornerBudget:
 
 
 def loop_lag(cgd, cgg, k, c_wire):
-    """Cq lost to the loop's excess phase at the tuned f0 (omega0 = G/C), as (feedthrough, output node).
+    """Cq lost to the loop's excess phase at the tuned f0, as (feedthrough 3*Cgd, output node C_other/k).
 
-    Every triode drain is held still, so a device whose gate moves by u draws s*cgg*u from its gate node and
-    puts s*Cgd*u into its drain (Cgd = dQd/dVg). A transconductor's output current is then (G - s*Cgd)*u, a
-    lag omega*Cgd/G, which at omega0 is Cgd/C and costs Cgd of Cq; int1 and int2 each lose their T1's Cgd.
-    In the inverter, KCL at its shared drain x and at its output vi gives
-        vi*(k*G + s*C_other) = -v1*(k*G - s*k*Cgd),  C_other = k*(cgg - Cgd) + cgg + c_wire,
-    so it loses (k*Cgd + C_other)/k. TL's Cgd drops out of C_other because its current returns through the
-    cascode to vi. int2's T1 loads vi with its whole cgg, since the Cgd part goes on into x2 (counted above as
-    int2's own lag) and never returns. Total: 3*Cgd + C_other/k.
+    C_other = k*(cgg - Cgd) + cgg + c_wire is the inverter output's capacitance to AC ground.
     """
     c_other = k * (cgg - cgd) + cgg + c_wire
     return 3 * cgd, c_other / k
@@ -143,7 +135,7 @@ def _xi_parts(ck, p, vds, g, i1):
     xi_t1_prac = noise.xi_t1_groenewold(p.c_practical, opd, vds, vov)
     xi_t1_kit = ck.t1_value("sid_100k_a2_per_hz", vds) / (4 * noise.K_BOLTZMANN * t * gm1)
     xi_t1 = max(xi_t1_prac, xi_t1_kit)
-    # PMOS source: m units of the kit's T4 at i1/m each (same current density).
+    # PMOS source, m units of the kit's T4 at i1/m each
     s_p = m * ck.t4_value("sid_100k_a2_per_hz", i1 / m)
     gm_p = m * ck.t4_value("gm_s", i1 / m)
     xi_p = noise.xi_from_current(s_p, t, g)
@@ -197,8 +189,7 @@ def corner_budget(ck, p=None, f0=design.F0_HZ, bw=design.BW_HZ):
     xi_eff = integ / n_unit ** 2
     simple = noise.simple_estimate(ck.temp_k, xi["mean"], sc.q, c0c, p.g_buf)
 
-    # supply current (design review D10): 4 integrators, 2 inverters (2k units), bias (reference, replica
-    # with its amplifier, other branches), buffer
+    # supply current of integrators, inverters, bias and buffer
     cur = {"integrators": 4 * (i1 + p.i_amp_int), "inverters": 2 * (2 * p.k_inv * i1 + p.i_amp_inv),
            "bias": p.i_ref + i1 + p.i_amp_int + p.i_bias_aux, "buffer": p.i_buf}
     cur["total"] = sum(cur.values())

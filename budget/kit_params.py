@@ -28,12 +28,12 @@ CMD = "python3 -m budget.kit_params"
 
 
 def _diff(w):
-    """Junction area and perimeter for 0.29 um diffusion ends (tool notes: never leave them at zero)."""
+    """Junction area and perimeter for 0.29 um diffusion ends, which the kit otherwise leaves at zero."""
     return f"ad={w * 0.29:.4g} as={w * 0.29:.4g} pd={2 * (w + 0.29):.4g} ps={2 * (w + 0.29):.4g}"
 
 
 def header(process, res, cap):
-    """The kit's model files for one corner, without the 12 s .lib call (tool notes, 'How to simulate')."""
+    """The kit's model files for one corner, included one by one to avoid the 12 s .lib call."""
     rc = {"typical": "nom", "high": "high", "low": "low"}
     rescap = f"res_{res}__cap_{cap}"
     c = KIT / "continuous"
@@ -171,12 +171,11 @@ def reduce_pfet(workdir, fname, with_gm):
 
 
 def bias_deck(hdr, temp, vdd, vt_edge, opd, p4_vg):
-    """Deck 2: T1 at each bias point (Vds, gate at Vg0): operating point, capacitances from the AC terminal
-    currents at 100 kHz, .noise; a T1-size MOS capacitor biased as in Cq; T4 at each current.
+    """Deck 2: T1 at each bias point (Vds, gate at Vg0), a T1-size MOS capacitor biased as in Cq, T4 at each
+    current.
 
-    Capacitances are read from the AC currents rather than the operating point for two reasons. The op-point
-    cgd is dQg/dVd, while the feedthrough into a held drain is dQd/dVg, and the BSIM4 charge model is not
-    reciprocal (68 against 83 fF at tt and 0.3 V). The op-point values also leave out the overlaps."""
+    Read the capacitances from the AC terminal currents, because BSIM4's op-point cgd (dQg/dVd) is not the
+    feedthrough into a held drain (dQd/dVg) and leaves out the overlaps."""
     n = f"@m.xm1.m{NFET}"
     p4 = f"@m.xp4.m{PFET}"
     w1, l1 = design.T1_W_UM, design.T1_L_UM

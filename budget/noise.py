@@ -1,23 +1,7 @@
-"""Noise factors of the livq integrators and the cascade's integrated output noise.
+"""livq noise factors and output noise
 
-Definitions (Groenewold, "A High-Dynamic-Range Integrated Continuous-Time Bandpass Filter", Section II eq. (2)):
-an integrator of transconductance G has input-referred noise 2kT*xi/G double-sided, i.e. 4kT*xi/G single-sided;
-xi = 1 for a passive conductor G. A current noise S_i (A^2/Hz, single-sided) at the output is xi = S_i/(4kT*G);
-a voltage noise e (V/sqrt(Hz)) at the gate is xi = e^2*G/(4kT).
-
-Parts of one integrator (plan, architecture section 3, and design review D5):
-- T1, Groenewold eq. (3)-(4): S = 2kT*c*(1+delta)/(beta*Vov) * (1+a+a^2)/((1-a^2)(1-a)), a = 1-(1+delta)Vds/Vov,
-  so with G = beta*Vds:  xi_T1 = c*(1+delta)*Vds/Vov * (1+a+a^2)/((1-a^2)(1-a)); c = 2/3 in theory.
-- PMOS source: its drain-current noise over 4kT*G (the kit's .noise value at the idle current).
-- Regulating amplifier of input noise e: it moves x, so T1's current by g_ds1*e: a gate-referred (g_ds1/G)*e.
-- Inverter (k T1 units in and load on one x node, PMOS source of 2k units): its output vi feeds int2's gate. The
-  triode devices' noise 2*k*S_T1 and the source's 2k*S_P, over (k*G)^2, add (2/k)*(xi_T1 + xi_P) to int2.
-  Its amplifier's noise e moves the shared x, so both devices' currents by k*g_ds1*e each, which the load
-  device returns through k*G*vi:  vi = 2*(g_ds1/G)*e, whatever k is (k cancels). Its xi on int2 is
-  (2*(g_ds1/G)*e)^2*G/(4kT), with no 1/k.
-- Bias lines common to every transconductor: vds noise moves every x (int: +r*e; inverter: vi = -2r*e, so int2
-  sees -r*e), vbp noise every PMOS source (int: +p*e, int2: -p*e), r = g_ds1/G, p = gm_P/G. These are coherent
-  and are put into the cascade with those signs.
+Source: Groenewold, "A High-Dynamic-Range Integrated Continuous-Time Bandpass Filter", Section II eq. (2)-(4)
+(noise factor xi, input-referred noise 4kT*xi/G single-sided, and the triode device's noise).
 """
 
 from dataclasses import dataclass
@@ -37,7 +21,8 @@ def _pos(**kw):
 
 
 def xi_t1_groenewold(c, one_plus_delta, vds, vov):
-    """T1's noise factor from Groenewold, Section II eq. (3)-(4), with G = beta*Vds (eq. (1))."""
+    """T1's noise factor from Groenewold, Section II eq. (3)-(4), with G = beta*Vds (eq. (1)):
+    xi = c*x*(1 + a + a^2)/((1 - a^2)(1 - a)), x = (1 + delta)*Vds/Vov, a = 1 - x."""
     _pos(c=c, one_plus_delta=one_plus_delta, vds=vds, vov=vov)
     x = one_plus_delta * vds / vov
     if x >= 1:
@@ -101,7 +86,7 @@ class NoiseSources:
 
 
 def noise_grid(f_lo=1e3, f_hi=1e6):
-    """The specification's noise band (1 kHz to 1 MHz), log-spaced, dense around the passband."""
+    """The noise band (1 kHz to 1 MHz), log-spaced, dense around the passband."""
     _pos(f_lo=f_lo, f_hi=f_hi)
     f = np.concatenate([np.geomspace(f_lo, f_hi, 4001), np.linspace(85e3, 118e3, 6601)])
     f = np.unique(f[(f >= f_lo) & (f <= f_hi)])
@@ -118,6 +103,7 @@ def output_noise(casc, src, f=None):
                           ("B int1", "b1", src.xi_int1), ("B int2", "b2", src.xi_int2)):
         h = casc.nodes(f, e={key: 1.0})["out"]
         parts[name] = trapezoid(np.abs(h) ** 2 * kt4 * xi / src.g, f)
+    # common bias lines, +r*e on int1 and -r*e on int2 (through the inverter)
     if src.e_vds > 0:
         h = casc.nodes(f, e={"a1": src.r, "a2": -src.r, "b1": src.r, "b2": -src.r})["out"]
         parts["vds line"] = trapezoid(np.abs(h) ** 2 * src.e_vds ** 2, f)
@@ -136,6 +122,6 @@ def output_noise(casc, src, f=None):
 
 
 def simple_estimate(temp_k, xi, q, c, g_buf):
-    """The plan's estimate sqrt(4kT*xi*Q/C * g_buf^2): two biquads, each 2kT*xi*Q/C at its output."""
+    """The estimate sqrt(4kT*xi*Q/C * g_buf^2): two biquads, each 2kT*xi*Q/C at its output."""
     _pos(temp_k=temp_k, xi=xi, q=q, c=c, g_buf=g_buf)
     return float(np.sqrt(4 * K_BOLTZMANN * temp_k * xi * q / c * g_buf ** 2))

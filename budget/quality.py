@@ -1,19 +1,10 @@
-"""Integrator-quality-factor method: integrator DC gain and parasitic pole from a passband tolerance.
+"""Integrator quality factor from a passband tolerance
 
 Source: W. J. A. de Heij, E. Seevinck, K. Hoen, "Practical formulation of the relation between filter
 specifications and the requirements for integrator circuits", IEEE Trans. Circuits and Systems, Aug. 1989,
-Sections II to V. The scanned text's equations are garbled; the forms below are rebuilt from the model and
-checked against Section V's published numbers (Table III and results (34)-(35)).
-
-- Integrator model, Section II eq. (3):  H(s) = A0*(1 - s*tau2)/(1 + s*tau1), unity-gain frequency wu = A0/tau1.
-- Quality factor, eq. (4)-(5): write H(jw) = 1/(R(w) + j*X(w)); Q_int = X/R. The phase is -90 deg + atan(1/Q_int):
-  Q_int > 0 is a lossy (phase-lead) integrator, Q_int < 0 an excess-phase (lag) one.
-- For model (3), eq. (6): 1/Q_int(w) = (1 - w^2*tau1*tau2)/(w*(tau1 + tau2))  (~ 1/(w*tau1) - w*tau2).
-  Normalized to wu (eq. (13): T1 = wu*tau1 = A0, T2 = wu*tau2), eq. (33):
-  1/Q_int(W) = (1 - W^2*T1*T2)/(W*(T1 + T2)); at W = 1 this is ~ 1/A0 - phi, phi = T2 the excess phase (rad).
-- Biquad pole Q with two such integrators, eq. (18): 1/Qp' = 1/Qp + 2/Q_int(Wp); the magnitude at the pole
-  frequency changes by |D'(jWp)|/|D(jWp)| = 1 + 2*Qp/Q_int(Wp), eq. (20), which for a bandpass biquad is the
-  inverse of its peak-gain ratio (eq. (30)).
+Sections II to V. The scanned text's equations are garbled, so the forms here are rebuilt from the model
+H(s) = A0*(1 - s*tau2)/(1 + s*tau1) and checked against Section V's published numbers (Table III, results
+(34)-(35)).
 """
 
 import numpy as np
@@ -23,12 +14,12 @@ from budget import cascade as cas
 
 
 def inv_q_int(w, tau1, tau2):
-    """1/Q_int of model (3) at angular frequency w (de Heij et al., Section II eq. (6))."""
+    """1/Q_int = (1 - w^2*tau1*tau2)/(w*(tau1 + tau2)) of model (3) (de Heij et al., Section II eq. (6))."""
     return (1.0 - w * w * tau1 * tau2) / (w * (tau1 + tau2))
 
 
 def q_int_from_tf(h):
-    """Q_int = X/R of a measured or modelled integrator response h = H(jw) (Section II eq. (4)-(5))."""
+    """Q_int = X/R of an integrator response h = 1/(R + jX) (Section II eq. (4)-(5)); Q_int < 0 is lag."""
     y = 1.0 / np.asarray(h, complex)
     return y.imag / y.real
 
@@ -70,8 +61,7 @@ def solve_t1_t2(w_lo, q_lo, w_hi, q_hi):
     return float(np.exp(x[0])), float(np.exp(x[1]))
 
 
-# Section V, Table II of de Heij et al.: the sixth-order 0.5 dB Chebyshev bandpass as three bandpass biquads
-# (pole frequency normalized to the integrators' unity gain, pole Q). Typed in from the paper.
+# de Heij et al., Section V, Table II, the sixth-order 0.5 dB Chebyshev bandpass (pole frequency over wu, Q)
 CHEBYSHEV_BIQUADS = ((0.9030, 16.04), (1.0000, 7.98), (1.1072, 16.04))
 
 

@@ -1,12 +1,13 @@
 Design review table
 ===================
 
-The plan was reviewed before any circuit (D1 to D10), a second time after the first cut of the cells
-(case 1), and the first release was reviewed on the schematic at five corners and six crossings (R1 to R4).
-Each row gives the failing case, how much it matters, what was done, and the test, row or run that covers it.
-Rows are in ``signoff/livq.toml`` (its locked limits and the project's own rows) and ``signoff/bqa.toml``;
-"run" figures come from ``signoff run signoff/livq.toml`` on this tree (biquad A extracted, C only, the rest
-schematic); "model" figures from ``python3 -m budget``.
+livq was reviewed three times. The architecture was reviewed before any circuit was drawn (D1 to D10), the
+cells after their first cut (case 1), and the first release on the schematic at five corners and six
+crossings (R1 to R4). Each row below gives the failing case, its severity, the fix or the reason for none, and
+the test, row or run that covers it. You find the rows in ``signoff/livq.toml`` (the locked limits and the
+project's own rows) and in ``signoff/bqa.toml``. "Run" figures come from ``signoff run signoff/livq.toml`` on
+this tree, with biquad A extracted (C only) and the rest as schematic. "Model" figures come from
+``python3 -m budget``.
 
 .. list-table::
    :header-rows: 1
@@ -18,51 +19,51 @@ schematic); "model" figures from ``python3 -m budget``.
      - Fix, or the reason for none
      - Covered by
    * - D1
-     - 1 % of f_B/f_A moves the tuned peak 1.7 dB; a 5 mV amplifier offset gives 3 to 4 dB of peak-gain sigma.
+     - 1 % of f_B/f_A moves the tuned peak by 1.7 dB, and a 5 mV amplifier offset gives 3 to 4 dB of
+       peak-gain sigma.
      - High
-     - Regulating amplifier pairs of 4000 um2 each; the inverter's two triode devices share one drain, so its
+     - Regulating amplifier pairs of 4000 um2 each. The inverter's two triode devices share one drain, so its
        gain is a size ratio.
-     - ``tests/test_budget.py`` (1.75 dB per 1 %, model); rows peak_gain_sigma at tt, ff_cold and ss_hot
-       (0.24, 0.38 and 0.19 dB, run); ``benches/blk_biquads.sp`` with ``--samples``.
+     - ``tests/test_budget.py`` (1.75 dB per 1 %, model), the peak_gain_sigma rows at tt, ff_cold and ss_hot
+       (0.24, 0.38 and 0.19 dB, run), and ``benches/blk_biquads.sp`` with ``--samples``.
    * - D2
-     - The loop's excess delay takes G·tau off Cq; a phase-lead resistor tracks only at typical.
+     - The loop's excess delay takes G·tau off Cq, and a phase-lead resistor tracks only at typical.
      - High
-     - No resistor. Cq is a capacitor ratio: a MIM part near C/Q and a MOS part of T1's oxide for the lag
+     - No resistor. Cq is a capacitor ratio, a MIM part near C/Q and a MOS part of T1's oxide for the lag
        that comes from oxide (see R1).
-     - Budget lag = 3 Cgd + C_other/k with its tests (model); rows bandwidth and peak_gain at five corners.
+     - Budget lag = 3 Cgd + C_other/k with its tests (model), and the bandwidth and peak_gain rows at five
+       corners.
    * - D3
-     - With only biquad A extracted, its parasitics move f_A alone: 0.1 % of C_A/C_B is 0.17 dB.
+     - With only biquad A extracted, its parasitics move f_A alone, and 0.1 % of C_A/C_B is 0.17 dB.
      - High
-     - A's C1 and C2 units trimmed to its extraction; B's schematic carries A's extracted wire loads; bottom
-       plates of C1 and C2 on vss.
-     - Row stagger_ratio, f_B/f_A within 0.1 % of 1.0507 (1.0511, run); ``signoff/bqa.toml`` (DRC, LVS, the
-       extracted biquad's Q).
+     - A's C1 and C2 units are trimmed to its extraction, B's schematic carries A's extracted wire loads, and
+       the bottom plates of C1 and C2 are on vss.
+     - Row stagger_ratio, f_B/f_A within 0.1 % of 1.0507 (1.0511, run), and ``signoff/bqa.toml`` (DRC, LVS and
+       the extracted biquad's Q).
    * - D4
      - The window \|1/A0 - phi\| <= 1/700 was misstated, and the two biquads' errors do not add.
      - Medium
-     - The window is derived in the budget. An integrator alone misses it (phi 0.63 deg); its lag is
+     - The window is derived in the budget. An integrator alone misses it (phi 0.63 deg), so its lag is
        compensated in Cq, which is why R1 mattered.
-     - ``tests/test_budget.py`` reproduces de Heij's example (113.4, 4409 Hz, 57.02 MHz); ``blk_int`` prints
-       A0 and phi.
+     - ``tests/test_budget.py`` reproduces de Heij's example (113.4, 4409 Hz, 57.02 MHz), and ``blk_int``
+       prints A0 and phi.
    * - D5
      - ff_cold's small tuned vds gives a noise factor of 21 to 28 per integrator.
      - High
-     - Vg0 tracks vds with the least overdrive; amplifiers sized for noise at ff_cold.
+     - Vg0 tracks vds with the least overdrive, and the amplifiers are sized for noise at ff_cold.
      - Row noise at five corners (404 to 521 uV, run) and inverter_noise_ff_cold (503 uV).
    * - D6
-     - At ss_hot a fixed Vg0 leaves too little swing; a follower with its body on vss has a gain of 0.75.
+     - At ss_hot a fixed Vg0 leaves too little swing, and a follower with its body on vss has a gain of 0.75.
      - High
-     - Vg0 = vds + Vgs of a diode on the replica's drain; the follower's body on its source.
-     - Row out_1pct_thd at five corners (329 to 548 mV, run); ``benches/blk_buf.sp``.
+     - Vg0 = vds + Vgs of a diode on the replica's drain, and the follower's body is on its source.
+     - Row out_1pct_thd at five corners (329 to 548 mV, run), and ``benches/blk_buf.sp``.
    * - D7
      - The start-up bench passes a dead circuit.
      - High
-     - settle_us is printed only when the filter then works (current, idle levels, a burst).
-     - Row startup (437 to 581 us, run); the planted fault ``replica_bleed_missing``, caught. Three other
-       slips were tried on the first release and not caught (vbp's capacitor on vss, the vbpc start-up current
-       left out, every bleed left out).
+     - settle_us is printed only when the filter then works (current, idle levels and a burst).
+     - Row startup (437 to 581 us, run), and the planted fault ``replica_bleed_missing``, which it catches.
    * - D8
-     - The tuning search had no bracket, no count limit and could read a stale measure.
+     - The tuning search had no bracket and no count limit, and it could read a stale measure.
      - Medium
      - Regula falsi between the Vtune ends, at most 12 AC runs, measures preset before reading.
      - Tests of ``benches/tune.inc`` (straight, falling, flattened, failing, unreachable).
@@ -75,28 +76,28 @@ schematic); "model" figures from ``python3 -m budget``.
      - The supply-current items did not add up.
      - Low
      - Recomputed from the budget's device equations.
-     - Budget sum (model); row supply_current (239 uA at tt, run).
+     - Budget sum (model), and row supply_current (239 uA at tt, run).
    * - Case 1
      - Raising k does not cut the inverter amplifier's noise, which moves both triode devices at once
-       (ff_cold: 680 uV with k = 2, 678 uV with k = 3, one amplifier).
+       (ff_cold, 680 uV with k = 2 and 678 uV with k = 3, one amplifier).
      - Medium
      - Four amplifiers in parallel on the inverter's shared drain (549 uV then).
-     - Row inverter_noise_ff_cold; ``test_inverter_amplifier_share_does_not_fall_with_k``.
+     - Row inverter_noise_ff_cold, and ``test_inverter_amplifier_share_does_not_fall_with_k``.
    * - R1
-     - Peak gain follows the MIM corner: -1.18 to +1.09 dB over the five corners and crossings, because 0.4 pF
-       of each Cq cancelled lag from oxide.
+     - Peak gain follows the MIM corner, -1.18 to +1.09 dB over the five corners and crossings, because
+       0.4 pF of each Cq cancelled lag from oxide.
      - High
-     - Four T1-size MOS capacitors (gate on v1, channel on x2) take the oxide share of Cq, and every capacitor is
-       drawn from one 10 um MIM unit. The rest of the spread follows temperature (the regulating loop's finite
-       gain at 100 kHz).
-     - Peak gain -0.51 to +0.51 dB over the five corners and seven crossings (``doc/crossings.md``); rows
-       peak_gain and bandwidth; the budget's MIM-corner test.
+     - Four T1-size MOS capacitors (gate on v1, channel on x2) take the oxide share of Cq, and every
+       capacitor is drawn from one 10 um MIM unit. The rest of the spread follows temperature (the regulating
+       loop's finite gain at 100 kHz).
+     - Peak gain -0.51 to +0.51 dB over the five corners and seven crossings (``doc/crossings.md``), the
+       peak_gain and bandwidth rows, and the budget's MIM-corner test.
    * - R2
-     - Peak-gain sigma 0.71 dB at ff_cold, where the tuned vds is least.
+     - Peak-gain sigma is 0.71 dB at ff_cold, where the tuned vds is least.
      - High
-     - Amplifier pairs from 800 to 4000 um2 each, compensation from 2.9 to 5 pF for the phase margin.
-     - Rows peak_gain_sigma_ff_cold and peak_gain_sigma_ss_hot (30 samples); 100 samples at tt and ff_cold in
-       ``doc/mismatch.md``.
+     - Amplifier pairs from 800 to 4000 um2 each, and compensation from 2.9 to 5 pF for the phase margin.
+     - Rows peak_gain_sigma_ff_cold and peak_gain_sigma_ss_hot (30 samples), and 100 samples at tt and
+       ff_cold in ``doc/mismatch.md``.
    * - R3
      - The tuning rows print the range of a filter that stops working near an end.
      - Medium
@@ -104,8 +105,8 @@ schematic); "model" figures from ``python3 -m budget``.
        within 1.5 dB and its bandwidth 6 to 8 % of the centre.
      - Tests of ``range.inc`` on ``tests/cases/tune_range.sp`` (a filter dying at either end prints nothing).
    * - R4
-     - Recovery from overload rested on one scratch run; the bleed's note claimed 1 V of cover.
+     - Recovery from overload rested on one scratch run, and the bleed's note claimed 1 V of cover.
      - Medium
-     - Bench ``overload``; the bleed's note corrected (0.44 to 0.96 uA, 0.56 to 0.82 V peak on v1). No corner
-       latched, so no cell changed.
+     - Bench ``overload``, and the bleed's note corrected (0.44 to 0.96 uA, 0.56 to 0.82 V peak on v1). No
+       corner latched, so no cell changed.
      - Row overload_recovery at five corners (126 to 434 us, run).

@@ -10,7 +10,7 @@ XA in va vdd vss vds vbp vbpc vba vbl livq_bqa
 XB va vb vdd vss vds vbp vbpc vba vbl livq_bqb
 XBUF vb out vdd vss vbs livq_buf
 
-* wire loads, estimated: the follower's p-well junction on out (0.15 pF)
+* wire loads, estimated, with the follower's p-well junction on out (0.15 pF)
 CWVA va vss 30f
 CWVB vb vss 30f
 CWOUT out vss 170f

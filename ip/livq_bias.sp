@@ -24,8 +24,7 @@ XMPA nba nba vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 ad=2.9 as=2.9 pd=20.5
 XRA nba vba vss sky130_fd_pr__res_high_po W=0.35 L=100
 XCA vba vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
-* Note that vbpc follows a copy of the unit current (XPU, XNU0, XNU1) plus 2 uA from iref, so T4 keeps
-* about three times T3's saturation voltage at every tuning; a fixed vbpc let A0 collapse at ss_hot.
+* vbpc: a unit copy (XPU, XNU0, XNU1) plus 2 uA, so T4 keeps three times T3's Vdsat at every tuning
 XMN2A nbc vbs vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN2B nbc vbs vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPU nu vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=40 L=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -36,19 +35,19 @@ XMPC nbc nbc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.5
 XRC nbc vbpc vss sky130_fd_pr__res_high_po W=0.35 L=100
 XCC vbpc vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
-* replica of livq_int: TR1 = T1 at vg0, drain xr held at vds by the amplifier outside (gr)
+* replica of livq_int at vg0, xr held at vds by the amplifier outside (gr)
 XTR1 xr vg0 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XTRB xr vbl vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTR2 nbp gr xr vss sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XTR3 nbp vbpc pr vdd sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XTR4 pr nbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=40 L=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* vbp filter: 3.7 MOhm, 20 pF, since its noise enters all twelve PMOS sources
+* vbp filter: 3.7 MOhm, 20 pF, as its noise enters all twelve PMOS sources
 XRP nbp vbp vss sky130_fd_pr__res_high_po W=0.35 L=4000
 XCP vbp vdd sky130_fd_pr__cap_mim_m3_1 W=100 L=100
 
-* vg0 = vds + Vgs(MD): MD at a fixed 1 uA, body on its source (isolated p-well), V_sw about 0.45 V.
-* MD's current enters xr, so MNK returns it at the PMOS diode and vbp still stands for T1 plus bleed.
+* vg0 = vds + Vgs(MD): MD at a fixed 1 uA, body on its source (isolated p-well)
+* MD's current enters xr, so MNK takes it back at the PMOS diode to keep vbp at T1's current plus a bleed.
 XMN3 nmd vbs vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPM nmd nmd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPD vg0 nmd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

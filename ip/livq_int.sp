@@ -11,8 +11,9 @@ XT2 out g x vss sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 ad=11.6 as=11.6 pd=80.58 p
 XT3 out vbpc p vdd sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XT4 p vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=40 L=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* Bleed: 0.44 to 0.96 uA from x, 0.5 V overdrive for little noise. It keeps the cascode conducting when an
-* overload cuts T1 off, so Cq's current still reaches out; it covers Cq only up to 0.56 to 0.82 V peak on v1.
+* bleed: 0.44 to 0.96 uA from x, 0.5 V overdrive for little noise
+* The bleed keeps the cascode conducting when an overload cuts T1 off, so Cq's current still reaches out. It
+* covers Cq up to 0.56 to 0.82 V peak on v1.
 XTBN x vbl vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends livq_int

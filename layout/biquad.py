@@ -293,7 +293,7 @@ def amp(cell, x, y, big):
     mirror_row = ([d1], ["vss", out], [(10, 20 if big else 10, [d1, "vss", out], [d1, d1])])
     mirror, rows_n = stack(cell, left, y, False, [mirror_row])
 
-    # draw the tail, then the pair in common centroid with dummies shorted to the tail node
+    # draw the tail, then the pair in common centroid with dummies on the tail node
     rows = [(["vba"], [t, "vdd"], [(10, 4, ["vdd", t, "vdd"] if big else ["vdd", t], ["vba"] * (2 if big else 1))])]
     if big:
         for a, b, p, q in ((ip, im, d1, out), (im, ip, out, d1), (im, ip, out, d1), (ip, im, d1, out)):
@@ -342,9 +342,7 @@ def mim(cell, cx, cy, width, length, top):
 def mim_array(cell, x, y, columns, c1, c2, cq, cin):
     """C1, C2, Cq and Cin, common-centroid in a ring of dummies, from (x, y); each is (units, trim length).
 
-    Rows of top plates on out (C1, Cq) alternate with rows on v2 (C2) about a middle row of Cin, with vss
-    shields in met4 between rows, so out and v2 never face. Cq and Cin sit in the middle, where their x2 bottom
-    plates join. Returns the x of the met5 buses (out and in left, v2 right), of the x2 track, and the box.
+    Returns the x of the met5 buses (out and in left, v2 right), of the x2 track, and the box.
     """
     pitch, half = PITCH, (columns - 1) // 2
     rows = 2
@@ -413,7 +411,7 @@ def mim_array(cell, x, y, columns, c1, c2, cq, cin):
         for c in (-half - 1, half + 1):
             via(cell, centre(0, c)[0], gap, 3, 4, 0.8)
 
-    # take the rows to met5 buses, v2 on the side away from out
+    # take the rows to met5 buses, v2 on the far side
     buses = {"out": x0 - 4.0, "in": x0 - 7.2, "v2": x1 + 4.0}
     for r in range(-rows, rows + 1):
         net = "in" if r == 0 else "out" if abs(r) % 2 else "v2"
@@ -434,7 +432,7 @@ def mim_array(cell, x, y, columns, c1, c2, cq, cin):
 
 # Placement of livq_bqa
 
-# C1, C2, Cq and Cin: units and trim length, as XC1 and XC1T and so on in ip/livq_bqa.sp
+# units and trim lengths, as in ip/livq_bqa.sp
 CAPACITORS = {"c1": (87, 9.27), "c2": (108, 3.19), "cq": (6, 6.88), "cin": (5, 4.60)}
 COLUMNS = 29                # of the capacitor array, about as wide as the circuits below it
 BIAS = ["vss", "vdd", "vds", "vba", "vbp", "vbpc", "vbl"]
@@ -456,6 +454,7 @@ def biquad(layout):
     base = len(BIAS) * 2.0 + 2.0
 
     # draw each amplifier once
+    print("drawing the amplifiers", flush=True)
     big, small = layout.create_cell("livq_bqa_amp"), layout.create_cell("livq_bqa_ampv")
     pins, big_box = amp(big, 0, 0, True)
     pins_v, small_box = amp(small, 0, 0, False)
@@ -464,7 +463,8 @@ def biquad(layout):
     a1 = place(top, big, 0, base, mirror=True)
     a1_pins = {net: a1(x) for net, x in pins.items()}
 
-    # draw the core: bleed, matched T1-size and cascode rows, then the current sources
+    # draw the core rows, bleeds and T1 units first
+    print("drawing the core rows", flush=True)
     unit = lambda drain, gate, source: (5, 12, [source, drain], [gate])
     n_rows = [
         (["vbl"], ["vss", "x1", "xv", "x2"], [(1, 14, ["x1", "vss", "xv", "vss", "xv", "vss", "x2"], ["vbl"] * 6)]),
@@ -498,6 +498,7 @@ def biquad(layout):
     a2_pins = {net: a2(x) for net, x in pins.items()}
 
     # join the core rows on m3 trunks
+    print("wiring the core and the amplifiers", flush=True)
     left, right = n_ring.left, n_ring.right
     middle = gap - 14.0
     trunks = {"out": left + 8, "x1": left + 10, "g1": left + 14, "vi": middle, "xv": middle + 2, "gv": middle + 6,
@@ -540,6 +541,7 @@ def biquad(layout):
         label(top, 4, net, -1.5, bias_y[net])
 
     # draw the capacitor array above
+    print("drawing the capacitor array", flush=True)
     width = (COLUMNS + 2) * PITCH + 12.8
     array_x = (a2_pins["vdd"] + big_box.width()) / 2 - width / 2 + 8.0
     array_y = base + big_box.height() + 12.0

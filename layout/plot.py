@@ -11,6 +11,7 @@ target = sys.argv[2] if len(sys.argv) > 2 else "doc/layout_bqa.png"
 width = int(sys.argv[3]) if len(sys.argv) > 3 else 900
 
 # draw with the kit's layer colours
+print(f"drawing {source}", flush=True)
 view = lay.LayoutView()
 view.load_layout(source, True)
 view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))

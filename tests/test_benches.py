@@ -1,8 +1,4 @@
-"""Known-answer tests of the measurements that the livq benches include (benches/*.inc).
-
-Each case in tests/cases/ is a small ngspice deck of ideal elements with a known answer, which includes the
-very file that the benches include. The decks run from the project's root, where their includes resolve.
-"""
+"""Bench measurement tests"""
 import math
 import re
 import shutil
@@ -26,6 +22,8 @@ def run_deck(name, tmp_path, edits=()):
         text = text.replace(old, new)
     deck = tmp_path / name
     deck.write_text(text)
+    print(f"ngspice {name}" + (f" with {len(edits)} edits" if edits else ""), flush=True)
+    # run from the root, where the decks' includes resolve
     proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True, text=True,
                           timeout=300)
     out = proc.stdout + proc.stderr

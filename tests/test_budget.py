@@ -72,8 +72,8 @@ def test_livq_window_from_tolerance():
     assert qp == pytest.approx(701, rel=0.01)
     assert qn == pytest.approx(-723, rel=0.01)
     lo, hi = quality.phase_window_deg(1000, 700)
-    assert lo == pytest.approx(-0.0246, abs=0.001)   # plan: -0.02 deg
-    assert hi == pytest.approx(0.139, abs=0.001)     # plan: +0.14 deg
+    assert lo == pytest.approx(-0.0246, abs=0.001)   # about -0.02 deg
+    assert hi == pytest.approx(0.139, abs=0.001)     # about +0.14 deg
     lo3, hi3 = quality.phase_window_deg(3000, qp, qn)
     assert lo3 < -0.06 and hi3 > 0.06                # A0 >= 3000 with |phi| <= 0.06 deg fits
 
@@ -184,7 +184,7 @@ def test_stagger_sigmas():
     assert abs(cas.stagger_slope_db_per_unit(sc)) * 0.002 == pytest.approx(0.35, abs=0.01)
     sg = cas.sigma_g_for_ratio_sigma(0.002)
     assert sg == pytest.approx(0.00163, rel=0.01)
-    assert sg >= 0.0015                            # the plan's 0.15% per transconductor fits
+    assert sg >= 0.0015                            # 0.15 % per transconductor fits
     assert cas.ratio_sigma_from_parts(0.0015, 0.0015, 0.0) == pytest.approx(0.5 * math.sqrt(6) * 0.0015)
     with pytest.raises(ValueError):
         cas.stagger_error(sc, float("nan"))
@@ -457,8 +457,8 @@ def test_headroom_and_t1_noise_pick(results):
 
 def test_ff_cold_noise_verdict(results):
     fc = next(r for r in results if r.name == "ff_cold")
-    assert fc.xi["mean"] > design.XI_BUDGET          # the plan's 12 is not met at ff_cold (model)
-    assert fc.noise_exact < design.NOISE_LIMIT_V     # the noise row is
+    assert fc.xi["mean"] > design.XI_BUDGET          # a mean xi of 12 is missed at ff_cold (model)
+    assert fc.noise_exact < design.NOISE_LIMIT_V     # the noise limit is met
     ck = kit.load(corners=["ff_cold"])["ff_cold"]
     p = cor.Params()
     e = cor.amp_density_for(ck, p, design.NOISE_LIMIT_V, "noise")

@@ -1,6 +1,7 @@
-* acmeas.inc known answer: an ideal second-order bandpass, f0 = 100 kHz, Q = 10, peak gain 2 (6.021 dB) from
-* src to out: bw = 10 kHz; |H| at 50 and 200 kHz is 1/sqrt(1 + Q^2 (f/f0 - f0/f)^2) = 1/sqrt(226) of the peak,
-* 23.541 dB below it at both.
+* acmeas.inc known answer
+
+* ideal bandpass, 100 kHz, Q 10, peak 6.021 dB
+* The 10 kHz band puts 50 and 200 kHz at 1/sqrt(226) of the peak, 23.541 dB below it.
 .param gg = {2*3.14159265358979*1e-9*1e5}
 .param gq = {2*3.14159265358979*1e-9*1e4}
 Vsig src 0 dc 0 ac 1
@@ -11,6 +12,8 @@ Bi2 0 v2 I = gg*v(v1)
 C1 v1 0 1n
 C2 v2 0 1n
 Eo out 0 v1 0 1
+
+* measure and print
 .control
 set num_threads=1
 .endc

@@ -1,8 +1,11 @@
-* harm.inc known answer: a 0.5 V peak 100 kHz tone with 4 mV at 200 kHz and 3 mV at 300 kHz (THD 1.000%),
-* and a 0.25 V peak source; the analysis window (200 to 300 us) lies inside a longer run
+* harm.inc known answer
+
+* 0.5 V peak tone, 4 and 3 mV harmonics (THD 1.000 %), 0.25 V peak source
 Vsig src 0 sin(0 0.25 100k)
 B1 out 0 V = 1.0 + 0.5*sin(2*pi*100e3*time) + 0.004*sin(2*pi*200e3*time+0.3) + 0.003*cos(2*pi*300e3*time)
 R1 out 0 1k
+
+* analyse 200 to 300 us of a longer run
 .control
 set num_threads=1
 tran 20n 400u 0 20n

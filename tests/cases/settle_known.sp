@@ -1,7 +1,11 @@
-* settle.inc known answer: after a ramp that ends at 10 us, the output approaches 1 V as 1 - exp(-t/100 us),
-* so it enters and stays within 10 mV of its final level 100 us * ln(100) = 460.517 us after the ramp's end.
+* settle.inc known answer
+
+* rise to 1 V with 100 us after a ramp ending at 10 us
+* The output stays within 10 mV of 1 V from 100 us * ln(100) = 460.517 us after the ramp's end.
 B1 out 0 V = time < 10e-6 ? 0 : 1 - exp(-(time-10e-6)/100e-6)
 R1 out 0 1k
+
+* settle into 10 mV
 .control
 set num_threads=1
 tran 0.1u 2m 0 0.5u

@@ -1,9 +1,12 @@
-* tone.inc known answer: out = x + c*x^3 about 1.65 V, x the source's swing, c = 0.064433: THD is 1% at a
-* source amplitude of 0.8 V peak, where the output fundamental is 0.8*(1 + 3*c*0.64/4) = 0.824742 V peak,
-* 583.18 mV rms (third harmonic c*A^3/4 over that fundamental).
+* tone.inc known answer, cubic output
+
+* out = x + c*x^3, c = 0.064433
+* THD is 1 % at 0.8 V peak in, where the output fundamental is 0.824742 V peak (583.18 mV rms).
 Vsig src 0 dc 1.65 ac 1 sin(1.65 0.6 100k)
 B1 out 0 V = 1.65 + (v(src)-1.65) + 0.064433*(v(src)-1.65)*(v(src)-1.65)*(v(src)-1.65)
 R1 out 0 1k
+
+* search from 0.6 V peak
 .control
 set num_threads=1
 set tuned = 1

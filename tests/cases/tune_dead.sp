@@ -1,6 +1,7 @@
-* tune.inc with a failing measure: the output is a flat copy of the input (no peak, no -3 dB points), so every
-* measure fails and the search must end untuned.
-* The 1 kOhm source and the node names are those of the livq benches.
+* tune.inc known answer, failing measure
+
+* output a flat copy of the input
+* With no peak and no -3 dB points every measure fails, and the search must end untuned.
 .param gg = {2*3.14159265358979*1e-9*1e5/0.3}
 .param gq = {2*3.14159265358979*1e-9*1e4}
 Vtune vtune 0 0.3
@@ -13,6 +14,8 @@ Bi2 0 v2 I = gg*v(vtune)*v(v1)
 C1 v1 0 1n
 C2 v2 0 1n
 Eo out 0 in 0 0.5
+
+* tune to 100 kHz
 .control
 set num_threads=1
 set tune_target = 100e3
@@ -21,6 +24,8 @@ set tune_lo = 0.10
 set tune_hi = 0.60
 .endc
 .include benches/tune.inc
+
+* print the search's results
 .control
 echo "tuned = $tuned"
 if $tuned = 1

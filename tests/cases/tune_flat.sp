@@ -1,6 +1,7 @@
-* tune.inc with a flattened end: as tune_straight.sp, but the transconductance stops rising at vtune = 0.35 V, so
-* the centre flattens at 116.67 kHz above it (100 kHz still lies at vtune = 0.3 V exactly).
-* The 1 kOhm source and the node names are those of the livq benches.
+* tune.inc known answer, flattened end
+
+* G stops rising at vtune 0.35 V
+* The centre flattens at 116.67 kHz above 0.35 V, and 100 kHz still lies at vtune 0.3 V exactly.
 .param gg = {2*3.14159265358979*1e-9*1e5/0.3}
 .param gq = {2*3.14159265358979*1e-9*1e4}
 Vtune vtune 0 0.3
@@ -13,6 +14,8 @@ Bi2 0 v2 I = gg*min(v(vtune),0.35)*v(v1)
 C1 v1 0 1n
 C2 v2 0 1n
 Eo out 0 v1 0 1
+
+* tune to 100 kHz
 .control
 set num_threads=1
 set tune_target = 100e3
@@ -21,6 +24,8 @@ set tune_lo = 0.10
 set tune_hi = 0.60
 .endc
 .include benches/tune.inc
+
+* print the search's results
 .control
 echo "tuned = $tuned"
 if $tuned = 1

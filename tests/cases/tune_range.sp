@@ -1,7 +1,7 @@
 * range.inc known answer
-* An ideal gm-C bandpass with f0 = 100 kHz * vtune / 0.3 V, Q = 14.29 (bandwidth 7 % of the centre) and 0 dB
-* peak gain at every vtune, so the ends of 0.10 to 0.60 V lie at 33.33 and 200 kHz. The node names and the
-* 1 kOhm source are those of the livq benches.
+
+* ideal gm-C bandpass, Q 14.29, 0 dB peak
+* The centre follows vtune (100 kHz at 0.3 V), so the ends of 0.10 to 0.60 V lie at 33.33 and 200 kHz.
 .param gg = {2*3.14159265358979*1e-9*1e5/0.3}
 .param qlo = 14.29
 .param qhi = 14.29
@@ -16,6 +16,8 @@ Bi2 0 v2 I = gg*v(vtune)*v(v1)
 C1 v1 0 1n
 C2 v2 0 1n
 Eo out 0 v1 0 1
+
+* check the range
 .control
 set num_threads=1
 set tune_tol = 100

@@ -1,6 +1,7 @@
-* tune.inc known answer: an ideal gm-C bandpass whose transconductance is proportional to vtune, so its
-* centre is f0 = gg*vtune/(2*pi*C) = 100 kHz at vtune = 0.3 V exactly (gg = 2*pi*1n*100k/0.3); Q = 10 at 0.3 V.
-* The 1 kOhm source and the node names are those of the livq benches.
+* tune.inc known answer, straight line
+
+* ideal gm-C bandpass with G in proportion to vtune
+* Its centre is 100 kHz at vtune 0.3 V exactly, with Q 10 there. Source and node names follow the livq benches.
 .param gg = {2*3.14159265358979*1e-9*1e5/0.3}
 .param gq = {2*3.14159265358979*1e-9*1e4}
 Vtune vtune 0 0.3
@@ -13,6 +14,8 @@ Bi2 0 v2 I = gg*v(vtune)*v(v1)
 C1 v1 0 1n
 C2 v2 0 1n
 Eo out 0 v1 0 1
+
+* tune to 100 kHz
 .control
 set num_threads=1
 set tune_target = 100e3
@@ -21,6 +24,8 @@ set tune_lo = 0.10
 set tune_hi = 0.60
 .endc
 .include benches/tune.inc
+
+* print the search's results
 .control
 echo "tuned = $tuned"
 if $tuned = 1

@@ -1,16 +1,23 @@
-* working.inc known answer: the supply draws 110 uA against an idle 100 uA (ratio 1.1), the biquad outputs sit
-* 30 mV above and 20 mV below vg0, and the burst passes at 0.9 (-0.9151 dB): a working filter.
+* working.inc known answer
+
+* draw 110 uA against an idle 100 uA
 Vdd vdd 0 3.3
 Rload vdd 0 30k
+
+* hold the outputs 30 mV above and 20 mV below vg0
 .subckt levels
 Vvg0 vg0 0 1.6
 Vva va 0 1.63
 Vvb vb 0 1.58
 .ends levels
 XDUT levels
+
+* pass the burst at 0.9 (-0.9151 dB)
 Vsig src 0 sin(0 0.25 100k 0.7m)
 Bout out 0 V = 1 + 0.9*v(src)
 Rout out 0 1k
+
+* check a working filter
 .control
 set num_threads=1
 tran 50n 1m 0 50n

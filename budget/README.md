@@ -1,25 +1,31 @@
-# budget: the livq error budget
+# livq error budget
 
-The budget is a Python (numpy, scipy) model of livq's budgets, in plain equations that cite their sources by
-title and section. Every figure it prints comes from the model, that is, these equations with the kit's device
-parameters. None comes from a circuit simulation.
+The budget is a model of livq in plain equations, written in Python (numpy, scipy). It sizes the integrating
+capacitance, the triode devices, the inverter and the amplifier currents, and it predicts noise, headroom,
+supply current and the peak gain at every locked corner. Every figure it prints comes from these equations
+with the kit's device parameters, never from a circuit simulation.
+
+## Use
 
 | command | what it does |
 |---|---|
 | `python3 -m budget` | prints the design table and the per-corner budget (`make budget`) |
-| `python3 -m budget.kit_params` | regenerates `kit_params.json` from the SKY130 models with ngspice (about 5 s, one thread); run it after you change a device size in `design.py`, because the budget refuses a table made for other sizes |
-| `python3 -m pytest tests/test_budget.py -q` | the tests (about 3 s; they read the committed `kit_params.json` and run no ngspice) |
+| `python3 -m budget.kit_params` | regenerates `kit_params.json` from the SKY130 models with ngspice (about 5 s, one thread) |
+| `python3 -m pytest tests/test_budget.py -q` | runs the tests (about 3 s, from the committed table, no ngspice) |
+
+After you change a device size in `design.py`, you must regenerate the kit table, because the budget refuses
+a table made for other sizes.
 
 | module | contents |
 |---|---|
-| `design.py` | the design table: C0, T1 and PMOS sizes, k, the MOS units in each Cq, amplifier currents, Vtune range, with the reason for each |
-| `quality.py` | integrator quality factor, DC gain and parasitic pole from a passband tolerance (de Heij, Seevinck, Hoen, "Practical formulation of the relation between filter specifications and the requirements for integrator circuits", Sections II to V) and the livq window |
+| `design.py` | the design table (C0, T1 and PMOS sizes, k, the MOS units in each Cq, amplifier currents, Vtune range) |
+| `quality.py` | integrator quality factor, DC gain and parasitic pole from a passband tolerance (de Heij, Seevinck, Hoen, "Practical formulation of the relation between filter specifications and the requirements for integrator circuits", Sections II to V) |
 | `dynrange.py` | C*V^2/(kT*xi*Q) and Groenewold's eq. (7)-(8) ("A High-Dynamic-Range Integrated Continuous-Time Bandpass Filter", Section III) |
-| `cascade.py` | Butterworth pole pairs, node scaling, biquad and cascade transfer functions, stagger sensitivity (design review D1) |
+| `cascade.py` | Butterworth pole pairs, node scaling, biquad and cascade transfer functions, stagger sensitivity |
 | `noise.py` | noise factors (T1 by Groenewold eq. (3)-(4), PMOS source, amplifiers, inverter share, bias lines) and the integrated output noise |
-| `kit.py` | the corners of the locked limits file, and the reader of `kit_params.json`, which refuses a missing, stale or garbled table |
-| `kit_params.py`, `kit_params.json` | the generator and its table (see below) |
-| `corners.py` | per corner: tuned Vds, Vg0, T1 current, swing window, noise, supply current, loop lag and Cq (D2, R1) |
+| `kit.py` | the corners of the locked limits file, and the reader of `kit_params.json` |
+| `kit_params.py`, `kit_params.json` | the generator and its table |
+| `corners.py` | tuned Vds, Vg0, T1 current, swing window, noise, supply current, loop lag and Cq at each corner |
 
 ## Kit table
 
@@ -55,13 +61,13 @@ units make Q and peak gain follow capacitor ratios.
 
 The model leaves out the regulating amplifiers' finite loop gain at 100 kHz. Each integrator's output current
 is scaled by 1/(1 + g_ds1/(g_m2*(1 + A(jw)))), a lag that grows with g_ds1/G at small tuned Vds. In the cells
-this shows as a temperature term in the peak gain (about -0.5 dB per 100 C), and this budget does not predict
-it. The model's lag (0.45 pF at tt) is also smaller than the one the trimmed cells cancel, so the model puts
-4.3 MIM units in biquad A's Cq where the cell has 6.4, and it sees the four MOS units over-compensate.
+this shows as a temperature term in the peak gain (about -0.5 dB per 100 C), which the budget does not
+predict. The model's lag (0.45 pF at tt) is also smaller than the one the trimmed cells cancel, so the model
+puts 4.3 MIM units in biquad A's Cq where the cell has 6.4, and it sees the four MOS units over-compensate.
 
 ## Main results
 
-These are model figures from `python3 -m budget`. The full table is printed there.
+These are model figures from `python3 -m budget`, which prints the full table.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -83,5 +89,5 @@ These are model figures from `python3 -m budget`. The full table is printed ther
 | peak gain per MIM cap step, typical's devices (dB) | +0.24 | -0.49 |
 
 The worst integrated output noise is 473 uV at ff_hot, against the 600 uV limit. The mean noise factor at
-ff_cold is 17.4, so the plan's 12 is out of reach (15.2 even with noiseless amplifiers). Typical draws
-198 uA against the 280 uA limit. The least upper headroom is +0.28 V at ss_hot.
+ff_cold is 17.4, so a mean of 12 is out of reach (15.2 even with noiseless amplifiers). Typical draws 198 uA
+against the 280 uA limit. The least upper headroom is +0.28 V at ss_hot.

@@ -1,9 +1,9 @@
 # Crossings
 
 The locked corners combine slow process with high passives and fast process with low ones. The crossings
-below take the other combinations that the specification's ranges allow, and every block's shortest bench
-was run once at each of them, outside CI. All figures are from biquad A extracted (C only) with the rest of
-the filter as schematic, on the tree of the commit that adds this file.
+below take the other combinations of process, supply, temperature and passives that livq must meet, and
+every block's shortest bench was run once at each of them, outside CI. All figures are from biquad A
+extracted (C only) with the rest of the filter as schematic.
 
 | crossing | process | supply | temperature | res and cap |
 |---|---|---|---|---|
@@ -16,8 +16,8 @@ the filter as schematic, on the tree of the commit that adds this file.
 | fs_cold | fs | 3.6 V | -40 C | typical |
 
 Fast and hot at the low supply with low passives is the locked corner ff_hot, so it is not repeated here.
-The corners are in `signoff/extra/crossings.toml`, and you can run all of this with `make crossings`, which
-calls:
+The corners are in `signoff/extra/crossings.toml`. You run them all with `make crossings`, which calls the
+following.
 
     signoff sim signoff/extra/crossings.toml ac tune noise stab thd blk_int blk_buf blk_biquads \
       --corner ss_hot_lorc,ss_cold_lorc,ss_cold_hv,ff_cold_hirc,ff_hot_hirc,sf_hot,fs_cold --samples 0 \
@@ -49,16 +49,16 @@ calls:
 | follower THD at 0.45 V peak (%) | 0.01644 | 0.05338 | 0.05338 | 0.02782 | 0.0106 | 0.01033 | 0.0797 |
 
 Every locked row is met at every crossing, and every block works there. The stagger_ratio row is the
-project's own and is held at tt only, where the capacitor units are trimmed; at ff_hot_hirc it reads 1.0518,
-0.002 % above that row's upper bound, which the peak-gain and bandwidth rows there absorb (-0.51 dB, 7.08
-kHz). The command exits with status 1 for that reason.
+project's own and is held at tt only, where the capacitor units are trimmed. At ff_hot_hirc it reads 1.0518,
+0.002 % above that row's upper bound, which the peak-gain and bandwidth rows there absorb (-0.51 dB and
+7.08 kHz). For that reason the command exits with status 1.
 
 The peak gain spans -0.51 to +0.51 dB over the five corners and these seven crossings. Before the MOS part of
 Cq and the single MIM unit (design review R1) the same twelve corners gave -1.18 to +1.09 dB.
 
 ## Thin margins
 
-- The 1 % THD level at the hot corners lies on a second-harmonic plateau: at ss_hot and ss_hot_lorc the
+- The 1 % THD level at the hot corners lies on a second-harmonic plateau. At ss_hot and ss_hot_lorc the
   output's second harmonic is 0.9 to 1.0 % from about 0.4 to 0.75 V peak (a scratch run with harmonics
   printed), so the figure jumps between about 300 and 600 mV rms with small changes. With biquad A still a
   schematic, ss_hot_lorc gave 304 mV. The harmonic comes from biquad A (0.64 % at its output) and grows in B.

@@ -1,9 +1,10 @@
 # Mismatch, 100 samples
 
-The peak-gain sigma rows hold 30 fixed-seed samples at tt, ff_cold and ss_hot in CI. Once, outside CI,
-100 samples were run at tt and at ff_cold, where the tuned vds is least and the regulating amplifiers'
-offsets are the largest share of it. Each sample is tuned to 100 kHz on its own. Figures are from biquad A
-extracted (C only) and the rest schematic, with `make mismatch`:
+In livq a transconductor's G error is its regulating amplifier's offset over the tuned vds, so the peak-gain
+sigma is largest at ff_cold, where the tuned vds is least. The peak-gain sigma rows hold 30 fixed-seed samples at tt, ff_cold
+and ss_hot in CI. Once, outside CI, 100 samples were run at tt and at ff_cold. Each sample is tuned to
+100 kHz on its own. The figures are from biquad A extracted (C only) and the rest as schematic. You repeat
+the run with `make mismatch`, which calls the following.
 
     signoff sim signoff/livq.toml ac --corner tt --samples 100 --out build/mismatch/tt
     signoff sim signoff/livq.toml ac --corner ff_cold --samples 100 --out build/mismatch/ff_cold
