@@ -264,7 +264,7 @@ def main():
     # the model in both simulators
     from model import run as model_run
     say("model: Icarus and Verilator")
-    fig = model_run.figures_both(params, folder)
+    fig = model_run.both(params, folder / "model")["icarus"]
     bw_err = 100 * abs(fig["bw_khz"] / tr["bw_khz"] - 1)
 
     print(f"bw_khz_tr = {tr['bw_khz']:.5g}")

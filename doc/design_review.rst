@@ -97,7 +97,7 @@ this tree, with biquad A extracted (C only) and the rest as schematic. "Model" f
      - High
      - Amplifier pairs from 800 to 4000 um2 each, and compensation from 2.9 to 5 pF for the phase margin.
      - Rows peak_gain_sigma_ff_cold and peak_gain_sigma_ss_hot (30 samples), and 100 samples at tt and
-       ff_cold in ``doc/mismatch.md``.
+       ff_cold in ``doc/records/mismatch.md``.
    * - R3
      - The tuning rows print the range of a filter that stops working near an end.
      - Medium
