@@ -199,3 +199,14 @@ distortion at ff_cold is an open point of the thd row.
 - With the extraction in (blk_biquads at tt, biquad A extracted), f_B/f_A read 1.0756 and the bandwidth 9.9 kHz at tt (A's nodes gained about
   0.52 pF of wiring, B's none). Fix: biquad B's schematic carries A's extracted loads, and A's C1 and C2
   units and the Cq and Cin trims were retrimmed (row stagger_ratio: 1.0511).
+
+## Notes left behind in cells and the budget
+- The startup row did not catch three slips planted in the first release: vbp's capacitor on vss, the vbpc
+  start-up current left out, and every bleed left out (startup 454 to 789 us without the bleeds). Cause: each
+  leaves a filter that still works after the ramp. Fix: none in the product; the planted fault kept is the
+  replica without its bleed, which the row catches.
+- livq_buf's header claimed 0.15 V of headroom margin from Vg0 = Vt + 1.45 Vds + 0.6 V after V_sw had moved
+  to about 0.45 V (Vt + 0.62 V at ff_cold). Fix: the claim is removed; the follower's distortion at ff_cold
+  is watched by the thd row.
+- budget/design.py described 15 nV on vds from a 0.45 MOhm filter and a 5 nV ceiling on vbp after the filters
+  grew to 1.5 MOhm, 20 pF and 3.7 MOhm, 20 pF (8 nV each). Fix: the note gives 8 nV per line.
