@@ -1,35 +1,13 @@
-* livq_buf block bench: gain, distortion, supply current and output level of the output follower
-*
-* The cell (ip/livq_buf.sp), the kit's models, the corner's temperature and the parameter vdd come from the
-* sign-off tool: with this deck listed as bench blk_buf and livq_buf as a cell,
-*   signoff sim signoff/livq.toml blk_buf --corner ss_cold --at vin_dc=1.2
-* To run it with ngspice alone, write a wrapper deck holding a title line, the kit's corner header
-* (parameters_fet_CORNER, parameters_res/cap_RC, models_*, corners/CORNER.spice, the matching rescap
-* files), .param vdd=3.3, .temp 27 (or the corner's), .include ip/livq_buf.sp, .include benches/blk_buf.sp
-* and .end. The input level is the parameter vin_dc (1.6 V here), the tone's peak vin_pk.
-*
-* Prints, as name = number:
-*   buf_gain      small-signal gain at 100 kHz into the load below (AC)
-*   buf_thd_pct   THD of a vin_pk, 100 kHz tone at vin_dc: harmonics 2 to 9 against the fundamental, from a
-*                 discrete Fourier sum over the 5th and 6th periods (an integer number, after settling) of
-*                 the transient, linearised to 5 ns
-*   buf_idd_ua    the cell's supply current, averaged over the same two periods (transient); the bias
-*                 reference's 1 uA is fed from its own source and is not in it
-*   buf_vout_dc   output level with the tone off (operating point)
-*   buf_cin_ff    input capacitance at 100 kHz (AC), part of biquad B's output node total
-* The Fourier sum first runs on a synthetic waveform with known harmonics (fundamental 0.4 V; 4, 2, 1 and
-* 0.5 mV at the 2nd, 3rd, 5th and 9th: THD 1.152443 %); if it does not return that within 0.1 % (and the
-* fundamental within 0.01 %), if the transient holds too few points, or if any measurement is missing, the
-* deck prints no figure and exits with status 1.
+* livq blk_buf: output follower
 
 .param vin_dc = 1.6
 .param vin_pk = 0.45
 
-* Supply of the cell alone; the bias reference has its own supply so that i(vdd) is the cell's current.
+* supply of the cell alone, so that i(vdd) is the cell's current
 Vdd  vdd  0 {vdd}
 Vref vddr 0 {vdd}
 
-* vbs as livq_bias makes it: 1 uA into a diode-connected nfet_g5v0d10v5 W=2 L=4.
+* vbs as livq_bias makes it: 1 uA into its reference unit
 Iref vddr vbs 1u
 XREF vbs vbs 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -37,8 +15,7 @@ Vin in 0 dc {vin_dc} ac 1 sin({vin_dc} {vin_pk} 100k)
 
 xbuf in out vdd 0 vbs livq_buf
 
-* Load: the specification's 2 pF, plus the layout's estimated loads that the schematic lacks: the
-* isolated p-well's junction to the deep n-well (on vdd), about 0.15 pF, and about 20 fF of wiring.
+* load: the pin's 2 pF, the p-well junction and the wire
 Cload out 0 2p
 Cpwell out vdd 0.15p
 Cwire out 0 20f
@@ -46,26 +23,44 @@ Cwire out 0 20f
 .control
 set num_threads=1
 option reltol=1e-5 abstol=1e-14 vntol=1e-7
-save in out vdd#branch vin#branch
+shell rm -f blk_buf.par
 
+* output level
 op
 let vout_dc = v(out)
+let level = v(out) - v(in)
 set f_vout_dc = $&vout_dc
+set f_level = $&level
 
+* gain and input capacitance
 ac lin 1 100k 100k
 let gain = mag(v(out))/mag(v(in))
 let cin_ff = 1e15*imag(-i(vin))/(2*pi*100k)
+let cin = imag(-i(vin))/(2*pi*100k)
 * taken only from an AC plot at 100 kHz
 if abs(real(frequency)/100e3 - 1) le 1e-9
   set f_gain = $&gain
   set f_cin_ff = $&cin_ff
+  set f_cin = $&cin
 end
 
+* output noise density, positive only (a lost output node reads zero)
+noise v(out) Vin lin 1 100k 100k
+let vn = onoise_spectrum
+let vn_nv = 1e9*vn
+if (abs(frequency/100e3 - 1) le 1e-9) & (vn gt 0)
+  set f_vn = $&vn
+  set f_vn_nv = $&vn_nv
+end
+destroy all
+
+* distortion and supply current
+save in out vdd#branch vin#branch
 tran 5n 60u 40u 5n
 fourier 100k v(out)
 
-* Averages and Fourier sums over [40 us, 60 us), two whole periods, on a uniform 5 ns grid; the point at
-* 60 us repeats the one at 40 us and is masked out.
+* Averages and Fourier sums run over [40 us, 60 us), two whole periods on a uniform 5 ns grid. The point
+* at 60 us repeats the one at 40 us and is masked out.
 linearize v(out) vdd#branch
 let tt = time
 let np = length(tt)
@@ -74,7 +69,7 @@ let nin = mean(msk)*np
 let w1 = 2*pi*100e3
 let idd_ua = -1e6*mean(msk*i(vdd))*np/nin
 set f_idd_ua = $&idd_ua
-* pass 0: synthetic waveform with known harmonics; pass 1: the output.
+* Pass 0 is a synthetic waveform with known harmonics (THD 1.152443 %), pass 1 the output.
 let syn = 1.6 + 0.4*sin(w1*tt) + 4e-3*sin(2*w1*tt + 0.5) + 2e-3*cos(3*w1*tt) + 1e-3*sin(5*w1*tt + 1) + 5e-4*cos(9*w1*tt)
 let pass = 0
 while pass lt 2
@@ -106,7 +101,7 @@ end
 
 set f_thd_pct = $&thd_pct
 
-* Every check must pass before any figure is printed; a missing vector fails its check.
+* every check before any figure
 let ok_np = 0
 let ok_thd = 0
 let ok_a1 = 0
@@ -125,17 +120,26 @@ if abs(a1_syn/0.4 - 1) le 1e-4
 else
   echo "blk_buf: Fourier sum check failed: synthetic fundamental is not 0.4 V"
 end
-let nfig = $?f_gain + $?f_cin_ff + $?f_vout_dc + $?f_idd_ua + $?f_thd_pct
-if nfig lt 5
+let nfig = $?f_gain + $?f_cin_ff + $?f_vout_dc + $?f_idd_ua + $?f_thd_pct + $?f_level + $?f_cin + $?f_vn + $?f_vn_nv
+if nfig lt 9
   echo "blk_buf: a measurement is missing"
 end
-if ok_np*ok_thd*ok_a1*(nfig ge 5) lt 1
+if ok_np*ok_thd*ok_a1*(nfig ge 9) lt 1
+  echo "blk_buf: no figure is printed and no parameter is written"
   quit 1
 end
 
+* parameters: name index value, SI units
+echo "buf_gain 0 $f_gain" >> blk_buf.par
+echo "buf_vn 0 $f_vn" >> blk_buf.par
+echo "buf_level 0 $f_level" >> blk_buf.par
+echo "buf_cin 0 $f_cin" >> blk_buf.par
+
+* figures
 echo "buf_gain = $f_gain"
 echo "buf_thd_pct = $f_thd_pct"
 echo "buf_idd_ua = $f_idd_ua"
 echo "buf_vout_dc = $f_vout_dc"
 echo "buf_cin_ff = $f_cin_ff"
+echo "buf_vn_nv = $f_vn_nv"
 .endc
