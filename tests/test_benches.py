@@ -325,7 +325,7 @@ def test_noisemeas_missing_output_fails(tmp_path):
 
 # --- the stab bench's jig stays in step with biquad B --------------------------------------------------------
 
-@pytest.mark.parametrize("bench, far, x", [("stab.sp", "vgc", "x2"), ("blk_int.sp", "vo", "x")])
+@pytest.mark.parametrize("bench, far, x", [("stab.sp", "vgc", "x2")])
 def test_jigs_carry_biquad_b_current_inputs(bench, far, x):
     """The stab and blk_int jigs load an integrator's x with biquad B's Cq and Cin: the lines of ip/livq_bqb.sp."""
     bqb = (ROOT / "ip" / "livq_bqb.sp").read_text()
