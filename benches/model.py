@@ -187,6 +187,17 @@ def read_par(path):
     return table
 
 
+def merge_pars(paths):
+    """One table from several files; a name written twice must carry the same value."""
+    merged = {}
+    for path in paths:
+        for key, val in read_par(path).items():
+            if key in merged and abs(merged[key] - val) > 1e-9 * max(abs(val), 1e-30):
+                raise BenchError(f"{key[0]} {key[1]}: {merged[key]} and {val} in two block benches")
+            merged[key] = val
+    return merged
+
+
 def at_vtune(table, name, vtune):
     grid = sorted((k, v) for (n, k), v in table.items() if n == "vt")
     vals = [table[(name, k)] for k, _ in grid]
@@ -230,9 +241,7 @@ def main():
             raise BenchError(f"tuned ac printed no {key}")
 
     # node totals of both biquads
-    blocks = {}
-    for par in pars:
-        blocks.update(read_par(par))
+    blocks = merge_pars(pars)
     vt = tr["vtune_v"]
     cmos = at_vtune(blocks, "cmos", vt)
     texts = [nettext, (ROOT / "ip" / "livq_bqb.sp").read_text()]
@@ -251,15 +260,14 @@ def main():
         "a": {"out": dev["out"] + b_input + top_load["va"], "v2": dev["v2_a"]},
         "b": {"out": dev["out"] + blocks[("buf_cin", 0)] + top_load["vb"], "v2": dev["v2_b"]},
     }
+    merged = merge_pars(pars)
+    merged[("temp_k", 0)] = temp_k
+    for p in BIQUADS:
+        for key, val in node_totals(caps[p], mim, cmos, loads[p]).items():
+            merged[(f"{key}_{p}", 0)] = val
+            say(f"biquad {p}: {key} = {val * 1e12:.4f} pF")
     params = folder / "model.par"
-    with open(params, "w") as fh:
-        for par in pars:
-            fh.write(par.read_text())
-        fh.write(f"temp_k 0 {temp_k:.6g}\n")
-        for p in BIQUADS:
-            for key, val in node_totals(caps[p], mim, cmos, loads[p]).items():
-                fh.write(f"{key}_{p} 0 {val:.6e}\n")
-                say(f"biquad {p}: {key} = {val * 1e12:.4f} pF")
+    params.write_text("".join(f"{n} {k} {v:.9g}\n" for (n, k), v in merged.items()))
 
     # the model in both simulators
     from model import run as model_run

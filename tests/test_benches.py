@@ -325,7 +325,7 @@ def test_noisemeas_missing_output_fails(tmp_path):
 
 @pytest.mark.parametrize("bench, far, x", [("stab.sp", "vgc", "x2")])
 def test_jigs_carry_biquad_b_current_inputs(bench, far, x):
-    """The stab and blk_int jigs load an integrator's x with biquad B's Cq and Cin: the lines of ip/livq_bqb.sp."""
+    """The stab jig loads an integrator's x with biquad B's Cq and Cin: the lines of ip/livq_bqb.sp."""
     bqb = (ROOT / "ip" / "livq_bqb.sp").read_text()
     jig = (ROOT / "benches" / bench).read_text()
     for name in ("XCQ", "XCQT", "XCI", "XCIT"):

@@ -100,3 +100,18 @@ def test_wrap_missing_include_fails(tmp_path):
 def test_figures_are_read_from_a_log():
     figs = bench.figures_of("noise\nbw_khz = 7.01\n  f0_khz = 1.0e2\nnot = a number\n")
     assert figs == {"bw_khz": 7.01, "f0_khz": 100.0}
+
+
+def test_merge_keeps_one_copy_of_a_shared_grid(tmp_path):
+    a, b = tmp_path / "a.par", tmp_path / "b.par"
+    a.write_text("vt 0 0.1\ng 0 1e-6\n")
+    b.write_text("vt 0 0.1\ninv_gain 0 0.999\n")
+    assert bench.merge_pars([a, b]) == {("vt", 0): 0.1, ("g", 0): 1e-6, ("inv_gain", 0): 0.999}
+
+
+def test_merge_refuses_two_values_of_one_name(tmp_path):
+    a, b = tmp_path / "a.par", tmp_path / "b.par"
+    a.write_text("vt 0 0.1\n")
+    b.write_text("vt 0 0.2\n")
+    with pytest.raises(bench.BenchError):
+        bench.merge_pars([a, b])

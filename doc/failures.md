@@ -210,3 +210,17 @@ distortion at ff_cold is an open point of the thd row.
   is watched by the thd row.
 - budget/design.py described 15 nV on vds from a 0.45 MOhm filter and a 5 nV ceiling on vbp after the filters
   grew to 1.5 MOhm, 20 pF and 3.7 MOhm, 20 pF (8 nV each). Fix: the note gives 8 nV per line.
+
+## Block benches for the model
+- blk_int's first deck took 2 min 5 s at tt under `signoff sim` against 9 s in plain ngspice: every DC sweep
+  point needed gmin stepping, set off by the bias cell's res_high_po. Fix: one set of offset sources sweeps
+  the three jigs at once, and the fine 10 mV sweep for the 1% level runs only at 0.30 V (37 to 56 s a corner).
+- blk_inv's 1% level read 71.7 mV against 69.7 mV on a known tanh: at the default reltol the DC sweep points
+  stopped one Newton step short, and the small-signal slope was a plain 10 mV difference. Fix: reltol 1e-6,
+  vntol 1e-9, abstol 1e-15 in both decks, and the slope extrapolated to zero from 10 and 20 mV differences.
+- In ngspice's control language `g_$j[$k]` indexes the list variable j, so a result vector became a scalar.
+  Fix: results in vectors indexed by 10 jig + k; curves copied out before they are indexed.
+- blk_buf's new .noise found no data: the deck's `save` list was already in force. Fix: `save` just before
+  `tran`.
+- `ac lin 2 1k 100k` returns one point; the decks use `ac dec 1 1k 100k`. A condition on a missing vector
+  reads false, so every check is written with the missing case in its failing branch.
