@@ -1,0 +1,1 @@
+"""livq real-number model"""
