@@ -15,7 +15,7 @@ TARGET_HZ = 100e3
 TUNE_TOL_HZ = 100.0
 TUNE_RUNS = 12
 IMPULSE_AMP = 1e-3
-IMPULSE_STOP = 2e-3
+IMPULSE_STOPS = (2e-3, 4e-3, 8e-3, 16e-3)
 IMPULSE_STEP = 0.5e-6
 THD_TARGET = 0.01
 THD_TOL = 0.01                  # relative, on the THD
@@ -55,11 +55,21 @@ def _decim(step, dt):
     return decim
 
 
-def impulse(sim, params, vtune, dt=DT, tstop=IMPULSE_STOP, probe="out"):
-    """Tuned figures of one impulse run at vtune (f0_hz, bw_hz, peak_db, ...)."""
-    record = sim.run(params, vtune, "impulse", tstop, amp=IMPULSE_AMP, decim=_decim(IMPULSE_STEP, dt),
-                     probe=probe, dt=dt)
-    return measure.tuned(record.samples, record.step, IMPULSE_AMP * dt)
+def impulse(sim, params, vtune, dt=DT, probe="out"):
+    """Tuned figures at vtune (f0_hz, bw_hz, peak_db, ...) and the number of impulse runs they took.
+
+    A record that has not decayed is run again twice as long, up to the last of IMPULSE_STOPS: a low centre
+    (the bottom of the vtune range) rings for several milliseconds.
+    """
+    for runs, tstop in enumerate(IMPULSE_STOPS, start=1):
+        record = sim.run(params, vtune, "impulse", tstop, amp=IMPULSE_AMP, decim=_decim(IMPULSE_STEP, dt),
+                         probe=probe, dt=dt)
+        try:
+            return measure.tuned(record.samples, record.step, IMPULSE_AMP * dt), runs
+        except ModelError as exc:
+            if "not decayed" not in str(exc) or tstop == IMPULSE_STOPS[-1]:
+                raise
+            log(f"  tune: vtune {vtune:.5f} V rings past {tstop * 1e3:g} ms, run again longer")
 
 
 def tune(sim, params, dt=DT):
@@ -67,9 +77,14 @@ def tune(sim, params, dt=DT):
     grid = vtune_grid(params)
     lo, hi = grid[0], grid[-1]
     history = []
+    runs = 0
 
     def f0_at(v):
-        figures = impulse(sim, params, v, dt)
+        nonlocal runs
+        if runs >= TUNE_RUNS:
+            raise ModelError(f"tuning used its {TUNE_RUNS} impulse runs without reaching 100 kHz: {history}")
+        figures, used = impulse(sim, params, v, dt)
+        runs += used
         history.append((v, figures["f0_hz"]))
         log(f"  tune: vtune {v:.5f} V, f0 {figures['f0_hz'] / 1e3:.3f} kHz")
         return figures
@@ -82,7 +97,7 @@ def tune(sim, params, dt=DT):
     if e_lo * e_hi > 0:
         raise ModelError(f"100 kHz is not bracketed by vtune {lo} to {hi} V: {history}")
     side = 0
-    while len(history) < TUNE_RUNS:
+    while runs < TUNE_RUNS:
         v = hi - e_hi * (hi - lo) / (e_hi - e_lo)
         fig = f0_at(v)
         e = fig["f0_hz"] - TARGET_HZ
