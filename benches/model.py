@@ -262,6 +262,12 @@ def main():
     }
     merged = merge_pars(pars)
     merged[("temp_k", 0)] = temp_k
+
+    # int1 takes no injected current
+    for (n, k), v in list(merged.items()):
+        if n == "i1_tau":
+            merged.setdefault(("i1_tauinj", k), v)
+            merged.setdefault(("i1_cinj", k), 0.0)
     for p in BIQUADS:
         for key, val in node_totals(caps[p], mim, cmos, loads[p]).items():
             merged[(f"{key}_{p}", 0)] = val

@@ -1,0 +1,96 @@
+"""Datasheet tables from a sign-off run"""
+
+import csv
+import json
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+TARGETS = [ROOT / "doc" / "datasheet.md", ROOT / "README.md"]
+BEGIN, END = "<!-- rows: begin -->", "<!-- rows: end -->"
+SOURCE = {"models": "schematic, biquad A extracted", "layout": "extracted", "model": "model"}
+
+
+def say(text):
+    print(f"make_tables: {text}", flush=True)
+
+
+def load(config):
+    folder = ROOT / "build" / "signoff" / config
+    report = json.loads((folder / "report.json").read_text())
+    with open(folder / "spec" / "values.csv") as fh:
+        values = list(csv.DictReader(fh))
+    if not values:
+        sys.exit(f"{folder}/spec/values.csv holds no figure")
+    return report, values
+
+
+def limits(config):
+    """Row name to (limit text, unit, about, figure) from the included limits and the project's rows."""
+    import tomllib
+    rows = {}
+    path = ROOT / "signoff" / f"{config}.toml"
+    texts = [path.read_text()]
+    inc = tomllib.loads(texts[0]).get("include")
+    if inc:
+        texts.insert(0, (ROOT / inc).read_text())
+    for text in texts:
+        for spec in tomllib.loads(text).get("spec", []):
+            lo, hi = spec.get("min"), spec.get("max")
+            lim = " to ".join(f"{v:g}" for v in (lo, hi) if v is not None) if lo is not None and hi is not None \
+                else (f"at least {lo:g}" if lo is not None else (f"at most {hi:g}" if hi is not None else "none"))
+            if spec.get("stretch"):
+                lim += " (stretch)"
+            rows[spec["name"]] = (lim, spec.get("unit", ""), spec.get("about", ""), spec["figure"])
+    return rows
+
+
+def source_of(figure, netlist):
+    if figure.startswith("model."):
+        return "model"
+    return SOURCE.get(netlist, netlist)
+
+
+def table(config, title_note):
+    report, values = load(config)
+    rows = limits(config)
+    cells, where_extra, netlists = {}, {}, {}
+    for v in values:
+        name, where = v["row"], v["where"]
+        if name not in rows:
+            continue
+        corner = where.split(",")[0].strip()
+        text = f"{float(v['value']):.4g}"
+        if "sample" in where:
+            text += f" ({where.split(',', 1)[1].strip()})"
+        cells.setdefault(name, {})[corner] = text
+        netlists[name] = v.get("netlist", "")
+    lines = [f"{title_note} Verdict of that run: {report.get('verdict', 'none recorded')}.", "",
+             "| row | limit | unit | " + " | ".join(CORNERS) + " | from |",
+             "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for name, (lim, unit, about, figure) in rows.items():
+        got = cells.get(name, {})
+        marks = [got.get(c, "") for c in CORNERS]
+        src = source_of(figure, netlists.get(name, "")) if got else "not measured"
+        lines.append(f"| {name} | {lim} | {unit} | " + " | ".join(marks) + f" | {src} |")
+    return lines
+
+
+def main():
+    lines = table("livq", "From `signoff run signoff/livq.toml` (build/signoff/livq). An empty cell is a corner that "
+                  "the row does not hold.")
+    lines += [""] + table("bqa", "Biquad A alone, from `signoff run signoff/bqa.toml` (build/signoff/bqa).")
+    block = "\n".join([BEGIN, *lines, END])
+    for target in TARGETS:
+        text = target.read_text()
+        if BEGIN not in text or END not in text:
+            sys.exit(f"{target} has no {BEGIN} ... {END} block")
+        text = re.sub(re.escape(BEGIN) + ".*?" + re.escape(END), lambda m: block, text, flags=re.S)
+        target.write_text(text)
+        say(f"wrote the rows into {target.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
