@@ -49,7 +49,7 @@ crossings:
 	$(SIGNOFF) sim signoff/extra/crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	  --out build/crossings
 
-RECORDS := f0_vtune noise_density mismatch
+RECORDS := f0_vtune noise_density mismatch thd_level im3_level model_speed
 
 mismatch: record-mismatch
 

@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
 RECORDS = ROOT / "doc" / "records"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 SWEEPS = "signoff/extra/sweeps.toml"
@@ -142,10 +143,149 @@ def record_mismatch():
     write_record("mismatch", "Mismatch, 100 samples", commands, body, failures)
 
 
+# --- model records ------------------------------------------------------------------------------------------------
+
+MODEL_OUT = "build/records/model"
+
+
+def model_params():
+    """Run the model bench at the five corners; return its command and each corner's parameter file."""
+    cmd, rc, text = signoff_sim("signoff/livq.toml", "model", CORNERS, MODEL_OUT, ["-j", "5"])
+    params, failures = {}, [] if rc == 0 else [f"the model bench exited with status {rc}"]
+    for c in CORNERS:
+        par = ROOT / MODEL_OUT / "spec" / "model" / c / "model.par"
+        if par.is_file():
+            params[c] = par
+        else:
+            failures.append(f"{c}: the model bench wrote no parameter file")
+    return cmd, params, failures
+
+
+def model_tuned(corner, par, work):
+    from model import run as model_run
+    from model.sim import Simulator
+    sim = Simulator("verilator", ROOT / work / corner)
+    vtune, fig, _ = model_run.tune(sim, par)
+    return model_run, sim, vtune
+
+
+THD_LEVELS = [0.07 * 1.35 ** k for k in range(14)]
+
+
+def record_thd_level():
+    from model.sim import ModelError
+    cmd, params, failures = model_params()
+    tcmd, rc, _ = signoff_sim(SWEEPS, "thd_point", CORNERS, "build/records/thd_point", ["--at", "amp=0.2,0.6", "-j", "5"])
+    if rc != 0:
+        failures.append(f"the transistor points exited with status {rc}")
+    body = ["THD at 100 kHz against the rms output, on the model (Verilator, tuned to 100 kHz at each corner) from",
+            "50 mV up to clipping, and at two input levels (0.2 and 0.6 V peak) on the transistors (biquad A",
+            "extracted, C only, the rest schematic) to anchor it.", "",
+            "| corner | source | input (V peak) | output (mV rms) | THD (%) |", "|---|---|---|---|---|"]
+    for c, par in params.items():
+        try:
+            model_run, sim, vtune = model_tuned(c, par, "build/records/thd_model")
+        except ModelError as exc:
+            failures.append(f"{c}: the model did not tune: {exc}")
+            continue
+        for amp in THD_LEVELS:
+            try:
+                ratio, rms = model_run.sine_thd(sim, par, vtune, amp)
+            except ModelError as exc:
+                failures.append(f"{c}: model at {amp:.3f} V peak: {str(exc).splitlines()[0]}")
+                break
+            body.append(f"| {c} | model | {amp:.3f} | {1e3 * rms:.1f} | {100 * ratio:.3f} |")
+            if ratio > 0.1:
+                break
+        for amp in ("0.2", "0.6"):
+            figs = figures(ROOT / "build/records/thd_point/spec/thd_point" / f"{c}_amp_{amp}" / "run.log")
+            if "thd_pct" in figs and "out_mv" in figs:
+                body.append(f"| {c} | transistors | {amp} | {figs['out_mv']:.1f} | {figs['thd_pct']:.3f} |")
+            else:
+                failures.append(f"{c}: no transistor point at {amp} V peak")
+    write_record("thd_level", "THD against output level", [cmd, tcmd], body, failures)
+
+
+IM3_LEVELS_MV = [25, 50, 75, 100, 150, 200, 300]
+
+
+def record_im3_level():
+    from model.sim import ModelError
+    from model import measure
+    cmd, params, failures = model_params()
+    tcmd, rc, _ = signoff_sim(SWEEPS, "two_tone", ["tt"], "build/records/two_tone")
+    body = ["IM3 (the larger of the products at 95.5 and 104.5 kHz against the output tones) with two tones at",
+            "98.5 and 101.5 kHz, each at the rms input level shown, on the model (Verilator, tuned to 100 kHz);",
+            "one point at tt on the transistors (biquad A extracted, C only, the rest schematic) anchors it.", "",
+            "| corner | source | tone level (mV rms) | IM3 (dBc) |", "|---|---|---|---|"]
+    for c, par in params.items():
+        try:
+            model_run, sim, vtune = model_tuned(c, par, "build/records/im3_model")
+        except ModelError as exc:
+            failures.append(f"{c}: the model did not tune: {exc}")
+            continue
+        for mv in IM3_LEVELS_MV:
+            try:
+                rec = sim.run(par, vtune, "twotone", model_run.IM3_STOP, amp=mv * 1e-3 * math.sqrt(2),
+                              f1=model_run.IM3_F1, f2=model_run.IM3_F2, tstart=model_run.IM3_START,
+                              decim=int(round(model_run.IM3_STEP / sim_dt())))
+                body.append(f"| {c} | model | {mv} | {measure.im3(rec.samples, rec.step, model_run.IM3_F1, model_run.IM3_F2):.2f} |")
+            except ModelError as exc:
+                failures.append(f"{c}: model at {mv} mV: {str(exc).splitlines()[0]}")
+    figs = figures(ROOT / "build/records/two_tone/spec/two_tone/tt/run.log")
+    if "im3_dbc" in figs:
+        body.append(f"| tt | transistors | 150 | {figs['im3_dbc']:.2f} |")
+    else:
+        failures.append(f"tt: no transistor two-tone figure (signoff sim exited with status {rc})")
+    write_record("im3_level", "Two-tone IM3 against tone level", [cmd, tcmd], body, failures)
+
+
+def sim_dt():
+    from model.sim import DT
+    return DT
+
+
+def record_speed():
+    import time
+    from model.sim import ModelError, Simulator
+    from model import run as model_run
+    cmd, params, failures = model_params()
+    tcmd, rc, _ = signoff_sim(SWEEPS, "two_tone", ["tt"], "build/records/speed_tr", ["--at", "tstop=1m"])
+    log = ROOT / "build/records/speed_tr/spec/two_tone/tt_tstop_1m/run.log"
+    m = re.search(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", log.read_text()) if log.is_file() else None
+    body = ["The same 1 ms two-tone run (98.5 and 101.5 kHz, 150 mV rms each, tuned at tt) on the transistors",
+            "in ngspice (biquad A extracted, C only, the rest schematic; transient analysis time as ngspice",
+            "reports it) and on the model (run time of the simulator process, its build left out), one after the",
+            "other on one core each.", "", "| simulator | seconds | ngspice over this |", "|---|---|---|"]
+    if not m:
+        failures.append(f"no ngspice transient time (signoff sim exited with status {rc})")
+    t_ng = float(m.group(1)) if m else math.nan
+    body.append(f"| ngspice, transistors | {t_ng:.1f} | 1 |")
+    par = params.get("tt")
+    if par is None:
+        failures.append("no model parameters at tt")
+    else:
+        for name in ("icarus", "verilator"):
+            try:
+                sim = Simulator(name, ROOT / "build/records/speed_model")
+                sim.build()
+                vtune, _, _ = model_run.tune(sim, par)
+                start = time.perf_counter()
+                sim.run(par, vtune, "twotone", 1e-3, amp=0.15 * math.sqrt(2), f1=98.5e3, f2=101.5e3)
+                t = time.perf_counter() - start
+                body.append(f"| {name}, model | {t:.2f} | {t_ng / t:.0f} |")
+            except ModelError as exc:
+                failures.append(f"{name}: {str(exc).splitlines()[0]}")
+    write_record("model_speed", "Model speed against ngspice", [cmd, tcmd], body, failures)
+
+
 RECORD_MAKERS = {
     "f0_vtune": record_f0_vtune,
     "noise_density": record_noise_density,
     "mismatch": record_mismatch,
+    "thd_level": record_thd_level,
+    "im3_level": record_im3_level,
+    "model_speed": record_speed,
 }
 
 
