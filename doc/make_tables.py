@@ -78,6 +78,37 @@ def table(config, title_note):
     return lines
 
 
+def logged(config, bench, corner, name):
+    folder = ROOT / "build" / "signoff" / config / "spec" / bench / corner
+    for log in ("command.log", "run.log"):
+        path = folder / log
+        if path.is_file():
+            m = re.search(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)\s*$", path.read_text(), re.M)
+            if m:
+                return float(m.group(1))
+    sys.exit(f"{folder}: no figure {name}")
+
+
+def agreement():
+    """Model against transistors at each corner: bandwidth, integrated noise, 1% THD level."""
+    lines = ["# Model against transistors", "",
+             "Written by `python3 doc/make_tables.py` from the logs of `signoff run signoff/livq.toml`",
+             "(build/signoff/livq): the model bench's figures against the transistor rows of the same run",
+             "(biquad A extracted, C only, the rest schematic). The model is tuned to 100 kHz on its own.", "",
+             "| corner | bw, transistors (kHz) | bw, model (kHz) | difference | noise, transistors (uV) | "
+             "noise, model (uV) | difference | 1% THD, transistors (mV) | 1% THD, model (mV) | difference |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for c in CORNERS:
+        pairs = [(logged("livq", "model", c, "bw_khz_tr"), logged("livq", "model", c, "bw_khz_model")),
+                 (logged("livq", "noise", c, "vn_uv"), logged("livq", "model", c, "vn_uv_model")),
+                 (logged("livq", "thd", c, "out_mv"), logged("livq", "model", c, "out_mv_model"))]
+        cells = [f"{t:.4g} | {m:.4g} | {100 * (m / t - 1):+.1f}%" for t, m in pairs]
+        lines.append(f"| {c} | " + " | ".join(cells) + " |")
+    path = ROOT / "doc" / "records" / "model_agreement.md"
+    path.write_text("\n".join(lines) + "\n")
+    say(f"wrote {path.relative_to(ROOT)}")
+
+
 def main():
     lines = table("livq", "From `signoff run signoff/livq.toml` (build/signoff/livq). An empty cell is a corner that "
                   "the row does not hold.")
@@ -90,6 +121,7 @@ def main():
         text = re.sub(re.escape(BEGIN) + ".*?" + re.escape(END), lambda m: block, text, flags=re.S)
         target.write_text(text)
         say(f"wrote the rows into {target.relative_to(ROOT)}")
+    agreement()
 
 
 if __name__ == "__main__":

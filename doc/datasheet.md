@@ -1,0 +1,142 @@
+# livq datasheet
+
+livq is a tunable fourth-order Butterworth gm-C bandpass filter for SKY130, centred at 100 kHz with a 7 kHz
+bandwidth. It is meant for the IF channel of a low-power receiver, between the mixer and the limiter or ADC,
+where it sets the channel's selectivity. It runs from one 3.0 to 3.6 V supply over -40 to 85 C on the kit's
+5 V devices (nfet/pfet_g5v0d10v5) and MIM capacitors (cap_mim_m3_1). One pin (vtune) tunes its centre, so an
+on-chip or off-chip tuning loop can hold it at 100 kHz over process, supply and temperature.
+
+## Features
+
+- Fourth-order Butterworth bandpass, two stagger-tuned biquads (pole Q 20.2 each, f_B/f_A 1.051)
+- Centre tunable from below 90 kHz to above 112 kHz at every corner, by a 0.10 to 0.60 V control
+- Peak gain 0 dB, held by capacitor ratios over the MIM corner (-0.40 to +0.49 dB at the five corners)
+- Output noise 404 to 521 uV rms (1 kHz to 1 MHz), 1% THD at 329 to 548 mV rms
+- 239 uA from 3.3 V, reference current included
+- Biquad A drawn and extracted (440 um x 303 um); the filter's figures use its extraction
+
+## Pins
+
+| pin | direction | level | use |
+|---|---|---|---|
+| in | input | any DC level from 0 V to vdd | signal input, capacitively coupled inside (Cin of biquad A); drive it from at most 1 kOhm |
+| out | output | about 0.72 V below the biquads' idle level Vg0 (blk_buf at tt: 0.879 V out for 1.6 V in) | source follower; drives 2 pF |
+| vtune | input | 0.10 to 0.60 V | tuning voltage, high impedance (1.5 MOhm and 20 pF filter inside); the centre rises with it, 0.314 V centres typical |
+| iref | input | 5 uA into the pin | reference current; it sets every bias current |
+| vdd | supply | 3.0 to 3.6 V | |
+| vss | ground | 0 V | |
+
+## Block diagram
+
+```
+                 vtune   iref (5 uA)
+                   |      |
+              +----v------v-----+  vds vbp vbpc vba vbl vbs  (each line filtered)
+              |   livq_bias     |==================================================+
+              |  (replica of    |        |                      |                  |
+              |   livq_int)     |        |                      |                  |
+              +-----------------+        v                      v                  v
+ in --Cin_A--> [ livq_bqa 97.6 kHz, Q 20.2 ] --Cin_B--> [ livq_bqb 102.5 kHz, Q 20.2 ] --> [ livq_buf ] --> out
+ (1 kOhm source)                                                                          follower    (2 pF)
+ each biquad: two livq_int (+ livq_amp each), one livq_inv (+ four livq_ampv), C1, C2, Cq, Cin
+```
+
+Each transconductor (livq_int) is a triode MOSFET whose drain a regulated cascode holds at vds, so its G is
+proportional to vds (G. Groenewold, "A High-Dynamic-Range Integrated Continuous-Time Bandpass Filter", IEEE
+JSSC 1992, Section II). livq_bias makes vds from vtune and sets the gate level Vg0 from a replica of the
+transconductor, so the outputs idle at Vg0 at every tuning. In each biquad, int1 drives C1 from v2, the
+inverter (gain -1 as a ratio of two triode devices) drives int2, and int2 drives C2. Cq couples the biquad's
+output into int2's low-impedance node and sets Q, and Cin couples the input there and sets the peak gain.
+Cq is a MIM part plus four T1-size MOS capacitors, whose oxide tracks the lag that the transconductors'
+gate oxide brings into the loop, so that Q and the peak gain stay capacitor ratios. The reasons behind each
+size are in `doc/design_notes.md`.
+
+## Performance
+
+The table holds every row of the specification and the project's own rows at each corner, copied by
+`python3 doc/make_tables.py` from the named sign-off runs. "from" says what was simulated: "schematic,
+biquad A extracted" is the whole filter as transistors and kit passives with biquad A's extraction (C only)
+and the rest as schematic; "model" is the real-number model against those transistors; "extracted" is
+biquad A alone from its layout. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, high R and C),
+ss_hot (3.0 V, 85 C, high R and C), ff_cold (3.6 V, -40 C, low R and C) and ff_hot (3.0 V, 85 C, low R and
+C). Every figure except the tuning range is taken with the centre tuned to 100 kHz.
+
+<!-- rows: begin -->
+<!-- rows: end -->
+
+### Dynamic range and linearity
+
+The model bench prints the output at 1% THD over the integrated output noise (dr_db) and the IM3 of two
+tones at 98.5 and 101.5 kHz, 150 mV rms each at the input (im3_dbc); both are stretch rows and appear in
+the table above. The sweeps behind them are in `doc/records/thd_level.md` (THD against output level, model
+and two transistor points a corner) and `doc/records/im3_level.md` (IM3 against tone level).
+
+The IM3 is the filter's weak point. A harmonic of a 100 kHz tone falls where the second biquad attenuates it,
+so the THD row sees little of the distortion inside, but the third-order products of two in-band tones stay
+in band. The inverter's triode pair reaches 1% loss of gain at 90 to 400 mV of input offset (blk_inv), well
+below the biquad swings at 150 mV per tone, and the products reach -15 to -28 dBc. The transistors agree: a
+3 ms two-tone transient at tt gives -21.96 dBc against the model's -22.03 dBc (`doc/records/im3_level.md`).
+If your channel must pass two strong adjacent signals, keep each below about 50 mV rms at the input.
+
+### Model against transistors
+
+The real-number model (`model/`, SystemVerilog, Icarus and Verilator) takes each block's G against vtune,
+output conductance, excess phase, noise factor and DC curves from the block benches at the same corner, and
+its capacitors from the cells (biquad A from its extraction). Its -3 dB bandwidth matches the transistors
+within 1.8% at every corner (row model_bandwidth). Its integrated noise reads about 15% above the .noise of
+the transistors, and its 1% THD level within 3% of theirs; the differences per corner are in
+`doc/records/model_agreement.md`. On the same 1 ms two-tone run it is several hundred times faster than
+ngspice (`doc/records/model_speed.md`).
+
+### Supply current and area
+
+The supply current is 238.6 uA at 3.3 V and 27 C, idle and tuned, with the 5 uA reference (row
+supply_current). Biquad A is 440 um x 303 um; biquad B has the same devices and about the same capacitance,
+and the bias cell and follower add little, so an estimate for the whole filter is 0.3 mm2 (not drawn).
+
+### Mismatch
+
+With 100 fixed-seed mismatch samples, each tuned to 100 kHz, the peak-gain sigma is 0.238 dB at tt and
+0.423 dB at ff_cold, where the tuned vds is least and the regulating amplifiers' offsets weigh most (limit
+0.5 dB). Every sample met the peak-gain and bandwidth rows (`doc/records/mismatch.md`). The CI rows hold 30
+samples at tt, ff_cold and ss_hot.
+
+### Crossings
+
+Beyond the five locked corners, the shortest benches ran once at seven crossings of process, supply,
+temperature and passives (`doc/crossings.md`). Every row was met there; the peak gain spans -0.51 to +0.51 dB
+over all twelve corners and crossings.
+
+### Start-up and overload
+
+After the supply ramps (10 us or 1 ms), the output settles within 10 mV of its final level in 437 to 581 us
+and the filter then works (row startup). After a 1.5 V peak overload at 100 and then 200 kHz, it recovers in
+126 to 434 us (row overload_recovery). A 1 uA bleed in every transconductor keeps its cascode conducting when
+an overload cuts the triode device off.
+
+## Application notes
+
+**Input coupling.** The input drives Cin_A (about 1.1 pF) into a low-impedance node, so it takes any DC level
+within the supply and needs no coupling capacitor. Drive it from 1 kOhm or less; the gains in this datasheet
+are from the open-circuit voltage of a 1 kOhm source.
+
+**Tuning.** vtune sets the transconductors' drain voltage through a 1.5 MOhm, 20 pF filter (5.3 kHz). Its
+noise reaches every transconductor through g_ds1, so feed it from a quiet source. Typical tunes to 100 kHz at 0.314 V, and
+the corners need 0.17 to 0.50 V (the tune bench). `doc/records/f0_vtune.md` gives the centre against vtune at
+the five corners; the centre is close to proportional to vtune, about 31 kHz per 0.1 V at tt.
+
+**Reference current.** iref takes 5 uA into a diode-connected NMOS. Every bench feeds it 5 uA from vdd;
+other values were not simulated.
+
+**Load.** Every bench loads the output with 2 pF; other loads were not simulated.
+
+## Known limits
+
+- IM3 at 150 mV rms per tone is -15 to -28 dBc (stretch row im3, at most -50 dBc), and the dynamic range is
+  54.5 to 61.2 dB (stretch row dynamic_range, at least 60 dB); both come from the inverter's triode pair,
+  see above.
+- Only biquad A is drawn. Biquad B's schematic carries the wire loads of A's extraction.
+- The model's noise reads about 15% above the transistors' .noise; the model lacks the bias lines' noise and
+  flicker noise but takes each block's noise factor at 100 kHz as white.
+- The stagger ratio is held at tt only (row stagger_ratio); the crossing ff_hot_hirc reads 1.05177, 0.002%
+  above that bound.
