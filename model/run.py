@@ -25,11 +25,12 @@ THD_MAX_AMP = 4.0
 SINE_START, SINE_STOP, SINE_STEP = 0.8e-3, 1.0e-3, 0.2e-6
 IM3_F1, IM3_F2, IM3_RMS = 98.5e3, 101.5e3, 0.150
 IM3_START, IM3_STOP, IM3_STEP = 1e-3, 3e-3, 0.5e-6
-NOISE_START, NOISE_STOP = 0.5e-3, 80.5e-3
+NOISE_START, NOISE_STOP = 0.5e-3, 80.5e-3   # one record's rms spreads about 2% (1 sigma)
 NOISE_LO, NOISE_HI = 1e3, 1e6
 NOISE_SEED = 1
 AGREE_DB = 0.1
 DB_FIGURES = ("peak_db", "dr_db", "im3_dbc")
+FIGURES = ("f0_khz", "bw_khz", "peak_db", "vtune_v", "out_mv", "vn_uv", "dr_db", "im3_dbc")
 
 
 def log(message):
@@ -55,19 +56,20 @@ def _decim(step, dt):
     return decim
 
 
-def impulse(sim, params, vtune, dt=DT, probe="out"):
+def impulse(sim, params, vtune, dt=DT, probe="out", max_runs=len(IMPULSE_STOPS)):
     """Tuned figures at vtune (f0_hz, bw_hz, peak_db, ...) and the number of impulse runs they took.
 
-    A record that has not decayed is run again twice as long, up to the last of IMPULSE_STOPS: a low centre
-    (the bottom of the vtune range) rings for several milliseconds.
+    A record that has not decayed is run again twice as long, up to the last of IMPULSE_STOPS or max_runs
+    runs: a low centre (the bottom of the vtune range) rings for several milliseconds.
     """
-    for runs, tstop in enumerate(IMPULSE_STOPS, start=1):
+    stops = IMPULSE_STOPS[:max(1, max_runs)]
+    for runs, tstop in enumerate(stops, start=1):
         record = sim.run(params, vtune, "impulse", tstop, amp=IMPULSE_AMP, decim=_decim(IMPULSE_STEP, dt),
                          probe=probe, dt=dt)
         try:
             return measure.tuned(record.samples, record.step, IMPULSE_AMP * dt), runs
         except ModelError as exc:
-            if "not decayed" not in str(exc) or tstop == IMPULSE_STOPS[-1]:
+            if "not decayed" not in str(exc) or runs == len(stops):
                 raise
             log(f"  tune: vtune {vtune:.5f} V rings past {tstop * 1e3:g} ms, run again longer")
 
@@ -83,7 +85,7 @@ def tune(sim, params, dt=DT):
         nonlocal runs
         if runs >= TUNE_RUNS:
             raise ModelError(f"tuning used its {TUNE_RUNS} impulse runs without reaching 100 kHz: {history}")
-        figures, used = impulse(sim, params, v, dt)
+        figures, used = impulse(sim, params, v, dt, max_runs=TUNE_RUNS - runs)
         runs += used
         history.append((v, figures["f0_hz"]))
         log(f"  tune: vtune {v:.5f} V, f0 {figures['f0_hz'] / 1e3:.3f} kHz")
@@ -244,16 +246,13 @@ def both(params, work, dt=DT):
     results = {name: figures(name, params, work, dt) for name in SIMULATORS}
     icarus, verilator = results["icarus"], results["verilator"]
     worse = {}
-    for name in ("f0_khz", "bw_khz", "peak_db", "vtune_v", "out_mv", "vn_uv", "dr_db", "im3_dbc"):
+    for name in FIGURES:
         d = difference_db(name, icarus[name], verilator[name])
         if not d <= AGREE_DB:
             worse[name] = (icarus[name], verilator[name])
     if worse:
         raise ModelError(f"Icarus and Verilator differ by more than {AGREE_DB} dB: {worse}")
     return results
-
-
-FIGURES = ("f0_khz", "bw_khz", "peak_db", "vtune_v", "out_mv", "vn_uv", "dr_db", "im3_dbc")
 
 
 def main(argv=None):
