@@ -224,3 +224,19 @@ distortion at ff_cold is an open point of the thd row.
   `tran`.
 - `ac lin 2 1k 100k` returns one point; the decks use `ac dec 1 1k 100k`. A condition on a missing vector
   reads false, so every check is written with the missing case in its failing branch.
+
+## The real-number model
+- Icarus flooded every step with `%cmp/u operand width mismatch`: a `case (mode)` against string literals in
+  a function was compiled as a vector compare. Fix: the mode and probe are decoded once into enums.
+- Verilator's and Icarus's sine records differed by 1e-13: Verilator reassociated `TWO_PI * f1 * n * dt`.
+  Fix: the phase is formed one product at a time, and the records are bit-identical.
+- The ideal biquad's f0 error fell only in proportion to the step (0.13% at 100 ns): the change of v1 over a
+  step is centred half a step before int2's interval. Fix: the Cq charge is moved forward by a quadratic
+  through the last three steps; the error now falls with the step squared (0.016% at 100 ns).
+- Low centres rang past the 2 ms impulse record (21 kHz at ff_cold, the bottom of the range). Fix: the run
+  doubles its length while the record rings, up to 16 ms, counted in the 12 tuning runs.
+- A record step that was not a whole number of model steps failed every sine run, and the THD search kept
+  halving the level. Fix: the step is checked before the search, and a failed first level stops it.
+- With the first synthetic capacitors for biquad B the two biquads sat 1.4% apart and the filter came out
+  3.5 kHz wide with +7.5 dB of peak: the test case's B values were not at the design's stagger. Fix: the
+  synthetic case uses capacitors at the 1.051 stagger.
