@@ -1,16 +1,4 @@
-# livq: tunable fourth-order Butterworth gm-C bandpass filter (SKY130).
-#   make           the tuned filter at typical: its figures from the tune, ac, function, noise and supply benches
-#   make budget    the Python error budget's design numbers and per-corner table
-#   make test      the project's own tests (budget, bench measurements)
-#   make check     CI: the tests and the layout, then `signoff run` whole on each configuration in signoff/, then
-#                  the pending list
-#   make thd-tt    the slowest bench (thd) alone at typical
-#   make layout    biquad A's GDS (build/gds/livq_bqa.gds), which signoff/bqa.toml checks
-#   make layout-plot  its plot, doc/layout_bqa.png
-#   make crossings the shortest benches at the crossings of signoff/extra/crossings.toml (outside CI)
-#   make mismatch  100 mismatch samples of the ac bench at tt and ff_cold (outside CI, doc/records/mismatch.md)
-#   make records   every long sweep, each with its record in doc/records/ (outside CI)
-# signoff is the sign-off command of this machine kind; only its SIGNOFF PASS is signed off.
+# livq filter
 
 PYTHON ?= python3
 PYTHON_EXE ?= python3
@@ -18,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := tune ac function noise supply
 
-.PHONY: all run budget test check thd-tt layout layout-plot crossings mismatch records
+.PHONY: all run budget test check thd-tt model layout layout-plot plots crossings mismatch records
 
 all: run
 
@@ -37,10 +25,16 @@ check: test layout
 	  $(SIGNOFF) run $$c; \
 	done
 	@echo "== signoff/pending: what is not met or not built yet, with its reason"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "(empty)"; fi
 
 thd-tt:
 	$(SIGNOFF) sim signoff/livq.toml thd --corner tt
+
+model:
+	PYTHON=$(PYTHON) $(SIGNOFF) sim signoff/livq.toml model --corner tt
+
+plots: layout-plot
+	$(PYTHON) doc/make_plots.py
 
 CROSSINGS := ss_hot_lorc,ss_cold_lorc,ss_cold_hv,ff_cold_hirc,ff_hot_hirc,sf_hot,fs_cold
 CROSS_BENCHES := ac tune noise stab thd blk_int blk_buf blk_biquads

@@ -1,9 +1,4 @@
-"""Generator of doc/response.png: the tuned response of livq at the five corners (biquad A extracted).
-
-Runs `signoff sim signoff/livq.toml blk_response --corner C` for each corner of the locked limits, reads the
-response.txt that benches/blk_response.sp writes in each run's folder, and plots gain against frequency.
-Needs matplotlib (not used by CI). Usage, from the project's root: python3 doc/make_plots.py
-"""
+"""livq datasheet plots"""
 import subprocess
 import sys
 from pathlib import Path
@@ -31,7 +26,7 @@ def curve(corner, name):
     return data[:, 0], data[:, 1]
 
 
-def main():
+def plot_response():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -58,6 +53,110 @@ def main():
     out = ROOT / "doc" / "response.png"
     fig.savefig(out)
     print(f"wrote {out}")
+
+
+def record_table(name):
+    """Rows of the first table in doc/records/NAME.md, as lists of cell strings."""
+    path = ROOT / "doc" / "records" / f"{name}.md"
+    if not path.is_file():
+        sys.exit(f"{path} is missing: run make record-{name}")
+    rows = [l.strip().strip("|").split("|") for l in path.read_text().splitlines() if l.startswith("|")]
+    rows = [[c.strip() for c in r] for r in rows if not set("".join(r)) <= set("-: ")]
+    if len(rows) < 2:
+        sys.exit(f"{path} holds no table")
+    return rows[0], rows[1:]
+
+
+def figure():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt, plt.subplots(figsize=(5.2, 3.4), dpi=90)
+
+
+def save(plt, fig, name, note):
+    fig.text(0.01, 0.01, note, fontsize=6)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    out = ROOT / "doc" / name
+    fig.savefig(out)
+    plt.close(fig)
+    print(f"wrote {out}")
+
+
+def plot_f0_vtune():
+    head, rows = record_table("f0_vtune")
+    plt, (fig, ax) = figure()
+    for j, corner in enumerate(head[1:], start=1):
+        pts = [(float(r[0]), float(r[j])) for r in rows if r[j] not in ("", "-")]
+        ax.plot(*zip(*pts), marker=".", lw=1, label=corner)
+    ax.axhspan(90, 112, color="0.9")
+    ax.set(xlabel="vtune (V)", ylabel="centre (kHz)", title="centre against vtune, untuned")
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=7)
+    save(plt, fig, "f0_vtune.png", "transistors, biquad A extracted; doc/records/f0_vtune.md; doc/make_plots.py")
+
+
+def plot_thd_level():
+    head, rows = record_table("thd_level")
+    plt, (fig, ax) = figure()
+    corners = list(dict.fromkeys(r[0] for r in rows))
+    for k, corner in enumerate(corners):
+        color = f"C{k}"
+        model = [(float(r[3]), float(r[4])) for r in rows if r[0] == corner and r[1] == "model"]
+        trans = [(float(r[3]), float(r[4])) for r in rows if r[0] == corner and r[1] == "transistors"]
+        ax.loglog(*zip(*model), lw=1, color=color, label=f"{corner} model")
+        ax.loglog(*zip(*trans), ls="none", marker="o", color=color)
+    ax.axhline(1, color="k", lw=0.5, ls=":")
+    ax.set(xlabel="output (mV rms)", ylabel="THD (%)", title="THD at 100 kHz (dots: transistors)")
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=6)
+    save(plt, fig, "thd_level.png", "model and transistors; doc/records/thd_level.md; doc/make_plots.py")
+
+
+def plot_noise_density():
+    head, rows = record_table("noise_density")
+    plt, (fig, ax) = figure()
+    for j, corner in enumerate(head[1:], start=1):
+        pts = [(float(r[0]), float(r[j])) for r in rows if r[j] not in ("", "-")]
+        ax.loglog(*zip(*pts), lw=1, label=corner)
+    ax.set(xlabel="frequency (kHz)", ylabel="nV/sqrt(Hz)", title="output noise density, tuned")
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=7)
+    save(plt, fig, "noise_density.png", "transistors (.noise), biquad A extracted; doc/records/noise_density.md")
+
+
+def plot_two_tone():
+    sys.path.insert(0, str(ROOT))
+    from model import run as model_run
+    from model.sim import Simulator
+    par = ROOT / "build/records/model/spec/model/tt/model.par"
+    if not par.is_file():
+        sys.exit(f"{par} is missing: run make record-im3_level first")
+    sim = Simulator("verilator", ROOT / "build/plots")
+    vtune, _, _ = model_run.tune(sim, par)
+    rec = sim.run(par, vtune, "twotone", model_run.IM3_STOP, amp=0.15 * np.sqrt(2), f1=model_run.IM3_F1,
+                  f2=model_run.IM3_F2, tstart=model_run.IM3_START, decim=5)
+    y = rec.samples - rec.samples.mean()
+    spec = np.abs(np.fft.rfft(y * np.hanning(y.size))) / (np.sum(np.hanning(y.size)) / 2)
+    f = np.fft.rfftfreq(y.size, rec.step)
+    keep = (f > 80e3) & (f < 120e3)
+    plt, (fig, ax) = figure()
+    ax.plot(f[keep] / 1e3, 20 * np.log10(spec[keep] / spec[keep].max() + 1e-12), lw=0.8)
+    ax.set(xlabel="frequency (kHz)", ylabel="dB below the tones", ylim=(-120, 5),
+           title="two tones, 150 mV rms each, tt")
+    ax.grid(True, lw=0.3)
+    save(plt, fig, "two_tone.png", "model (Verilator) at tt, parameters from make record-im3_level; doc/make_plots.py")
+
+
+PLOTS = {"response": plot_response, "f0_vtune": plot_f0_vtune, "thd_level": plot_thd_level,
+         "noise_density": plot_noise_density, "two_tone": plot_two_tone}
+
+
+def main():
+    names = sys.argv[1:] or list(PLOTS)
+    for name in names:
+        print(f"make_plots: {name}", flush=True)
+        PLOTS[name]()
 
 
 if __name__ == "__main__":

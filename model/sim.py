@@ -87,12 +87,12 @@ class Simulator:
         out = self.work / f"record_{self.runs}.txt"
         if out.exists():
             out.unlink()
-        args = [f"+params={params}", f"+vtune={vtune!r}", f"+mode={mode}", f"+tstop={tstop!r}",
-                f"+tstart={tstart!r}", f"+decim={int(decim)}", f"+seed={int(seed)}", f"+probe={probe}",
-                f"+dt={dt!r}", f"+out={out}"]
+        args = [f"+params={params}", f"+vtune={float(vtune)!r}", f"+mode={mode}", f"+tstop={float(tstop)!r}",
+                f"+tstart={float(tstart)!r}", f"+decim={int(decim)}", f"+seed={int(seed)}", f"+probe={probe}",
+                f"+dt={float(dt)!r}", f"+out={out}"]
         for key, value in (("amp", amp), ("f1", f1), ("f2", f2)):
             if value is not None:
-                args.append(f"+{key}={value!r}")
+                args.append(f"+{key}={float(value)!r}")
         _call(command + args, self.work, f"{self.name} run {mode} at vtune {vtune:.6g} V")
         record = read_record(out, mode)
         out.unlink()

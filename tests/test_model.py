@@ -542,3 +542,12 @@ def test_agreement_check_fails_on_a_difference(monkeypatch):
     assert run.both(TYPICAL, None)["icarus"] is base
     assert run.difference_db("im3_dbc", -40.0, -40.2) == pytest.approx(0.2)
     assert run.difference_db("out_mv", 400.0, 800.0) == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_numpy_scalars_reach_the_testbench_as_numbers(verilator):
+    """numpy 2 writes np.float64(x) as its repr; every plusarg must still be a plain number."""
+    plain = verilator.run(IDEAL, 0.27, "sine", 2e-4, amp=0.1, f1=100e3, decim=10)
+    wrapped = verilator.run(IDEAL, np.float64(0.27), "sine", np.float64(2e-4), amp=np.float64(0.1),
+                            f1=np.float64(100e3), decim=10)
+    assert np.max(np.abs(plain.samples)) > 1e-3
+    assert np.array_equal(plain.samples, wrapped.samples)
