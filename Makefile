@@ -21,8 +21,8 @@ test:
 
 check: test layout
 	@set -e; for c in $(CONFIGS); do \
-	  echo "== signoff run $$c"; \
-	  $(SIGNOFF) run $$c; \
+	  echo "== signoff run --release $$c"; \
+	  $(SIGNOFF) run --release $$c; \
 	done
 	@echo "== signoff/pending: what is not met or not built yet, with its reason"
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "(empty)"; fi

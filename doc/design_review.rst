@@ -6,8 +6,8 @@ cells after their first cut (case 1), and the first release on the schematic at 
 crossings (R1 to R4). Each row below gives the failing case, its severity, the fix or the reason for none, and
 the test, row or run that covers it. You find the rows in ``signoff/livq.toml`` (the locked limits and the
 project's own rows) and in ``signoff/bqa.toml``. "Run" figures come from ``signoff run signoff/livq.toml`` on
-this tree, with biquad A extracted (C only) and the rest as schematic. "Model" figures come from
-``python3 -m budget``.
+this tree, with biquad A extracted (C only) and the rest as schematic. "Model" figures in this table come from
+the Python budget, ``python3 -m budget``, not from the real-number model in ``model/``.
 
 .. list-table::
    :header-rows: 1

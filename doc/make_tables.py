@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 TARGETS = [ROOT / "doc" / "datasheet.md", ROOT / "README.md"]
 BEGIN, END = "<!-- rows: begin -->", "<!-- rows: end -->"
-SOURCE = {"models": "schematic, biquad A extracted", "layout": "extracted", "model": "model"}
+SOURCE = {"schematic": "schematic, biquad A extracted", "layout": "extracted", "model": "model"}
 
 
 def say(text):
@@ -62,7 +62,7 @@ def table(config, title_note):
         if name not in rows:
             continue
         corner = where.split(",")[0].strip()
-        text = f"{float(v['value']):.4g}"
+        text = f"{float(v['value']):.5g}"
         if "sample" in where:
             text += f" ({where.split(',', 1)[1].strip()})"
         cells.setdefault(name, {})[corner] = text

@@ -32,76 +32,83 @@ and biquad B's schematic carries the wire loads that A's extraction shows.
 
 ## Results
 
-Copied from `build/signoff/livq/spec/table.md` of `signoff run signoff/livq.toml` on the tree of this commit,
-which ended in SIGNOFF OPEN (19 of 20 items met; the model's row is not built). Biquad A is its extracted
-layout (C only), and the rest of the filter is the schematic (transistors and kit passives with junction
-areas and estimated wire loads); the table's status column says "schematic" for that mix. "Worst" is the
-corner nearest its limit. The last five rows are the project's own: the second review's case 1, the mismatch
-rows of finding R2, the overload row of R4 and the stagger ratio of D3 (`doc/design_review.rst`).
+The table below is copied by `python3 doc/make_tables.py` from the sign-off runs of this commit. Biquad A is
+its extracted layout (C only) and the rest of the filter is the schematic (transistors and kit passives with
+junction areas and estimated wire loads); "model" rows come from the real-number model in `model/`, built from
+the block benches at the same corner and compared with those transistors. Empty cells are corners that a row
+does not hold. The datasheet, `doc/datasheet.md`, explains each figure, and the long sweeps (THD and IM3
+against level, f0 against vtune, noise density, 100 mismatch samples, the model's speed) are recorded in
+`doc/records/`.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| centre frequency at the lowest Vtune | at most 90 | 58.22 | kHz | ff_cold | 21.013 | 58.22 | met on the schematic |
-| centre frequency at the highest Vtune | at least 112 | 117.86 | kHz | ss_hot | 117.86 | 330.59 | met on the schematic |
-| centre frequency at the nominal Vtune, before tuning (the spread over corners) | no limit | 100.19 | kHz | tt | 63.675 | 177.97 | measured on the schematic (stretch) |
-| Vtune that centres the filter at 100 kHz (recorded per corner) | no limit | 0.3135 | V | tt | 0.17385 | 0.50399 | measured on the schematic (stretch) |
-| centre frequency after tuning | at least 99.5, at most 100.5 | 100.04 | kHz | ff_hot | 100.01 | 100.04 | met on the schematic |
-| -3 dB bandwidth, tuned | at least 6, at most 8 | 6.8843 | kHz | ff_cold | 6.8843 | 7.0616 | met on the schematic |
-| peak gain, tuned | at least -1.5, at most 1.5 | 0.49307 | dB | ff_cold | -0.40074 | 0.49307 | met on the schematic |
-| attenuation at 50 kHz below the peak, tuned | at least 40 | 52.769 | dB | ss_hot | 52.769 | 53.906 | met on the schematic |
-| attenuation at 200 kHz below the peak, tuned | at least 40 | 52.492 | dB | ss_hot | 52.492 | 53.672 | met on the schematic |
-| integrated output noise, 1 kHz to 1 MHz (.noise), tuned | at most 600 | 521.19 | uV | ff_hot | 404.3 | 521.19 | met on the schematic |
-| rms output at 1% THD at 100 kHz (transient), tuned | at least 300 | 328.86 | mV | ff_cold | 328.86 | 548.47 | met on the schematic |
-| supply current with the reference current, idle, tuned (transient) | at most 280 | 238.55 | uA | tt | 238.55 | 238.55 | met on the schematic |
-| peak-gain sigma over 30 mismatch samples at typical, each tuned | at most 0.5 | 0.23659 | dB | tt, sigma of 30 samples | 0.23659 | 0.23659 | met on the schematic |
-| 100 kHz tone gain through the tuned filter (transient) | at least -1.5, at most 1.5 | 0.045586 | dB | tt | 0.045586 | 0.045586 | met on the schematic |
-| least phase margin of the IP's local feedback loops (regulated cascodes, replica generator), at both ends of the Vtune range | at least 45 | 52.244 | deg | ff_hot | 52.244 | 59.533 | met on the schematic |
-| from the supply ramp's end until the output stays within 10 mV of its final level; the worse of a 10 us and a 1 ms ramp, printed only when the filter then works | at most 1000 | 580.81 | us | ss_cold | 436.64 | 580.81 | met on the schematic |
-| model -3 dB bandwidth against the transistors, both tuned, absolute difference | at most 5 |  | % |  |  |  | not measured |
-| output at 1% THD over integrated noise (model) | at least 60 |  | dB |  |  |  | not measured (stretch) |
-| IM3 at 150 mV rms per tone, tones at 98.5 and 101.5 kHz (model) | at most -50 |  | dBc |  |  |  | not measured (stretch) |
-| integrated output noise at ff_cold, where the inverter amplifier's share (not divided by k) is largest | at most 600 | 503.47 | uV | ff_cold | 503.47 | 503.47 | met on the schematic |
-| peak-gain sigma over 30 mismatch samples at ff_cold, each tuned | at most 0.5 | 0.37836 | dB | ff_cold, sigma of 30 samples | 0.37836 | 0.37836 | met on the schematic |
-| peak-gain sigma over 30 mismatch samples at ss_hot, each tuned | at most 0.5 | 0.18802 | dB | ss_hot, sigma of 30 samples | 0.18802 | 0.18802 | met on the schematic |
-| from the end of a 1.5 V peak overload at 100 then 200 kHz until the output stays within 10 mV of its final level, printed only when the filter then works | at most 1000 | 434.47 | us | ff_cold | 125.64 | 434.47 | met on the schematic |
-| f_B/f_A of the tuned filter, biquad A extracted | at least 1.04965, at most 1.05175 | 1.0511 |  | tt | 1.0511 | 1.0511 | met on the schematic |
+<!-- rows: begin -->
+From `signoff run signoff/livq.toml` (build/signoff/livq). An empty cell is a corner that the row does not hold. Verdict of that run: PASS.
+
+| row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | from |
+|---|---|---|---|---|---|---|---|---|
+| tune_low | at most 90 | kHz | 32.924 | 44.219 | 21.013 | 58.22 | 27.843 | schematic, biquad A extracted |
+| tune_high | at least 112 | kHz | 185.92 | 250.84 | 117.86 | 330.59 | 155.97 | schematic, biquad A extracted |
+| untuned_centre | none (stretch) | kHz | 100.19 | 135.16 | 63.675 | 177.97 | 84.253 | schematic, biquad A extracted |
+| vtune_at_100k | none (stretch) | V | 0.3135 | 0.23036 | 0.50399 | 0.17385 | 0.37555 | schematic, biquad A extracted |
+| centre | 99.5 to 100.5 | kHz | 100.04 | 100.02 | 100.03 | 100.01 | 100.04 | schematic, biquad A extracted |
+| bandwidth | 6 to 8 | kHz | 7.0052 | 6.9555 | 7.0301 | 6.8843 | 7.0616 | schematic, biquad A extracted |
+| peak_gain | -1.5 to 1.5 | dB | -0.016901 | 0.40113 | -0.40074 | 0.49307 | -0.35308 | schematic, biquad A extracted |
+| atten_50k | at least 40 | dB | 53.266 | 53.579 | 52.769 | 53.906 | 53.059 | schematic, biquad A extracted |
+| atten_200k | at least 40 | dB | 52.999 | 53.359 | 52.492 | 53.672 | 52.752 | schematic, biquad A extracted |
+| noise | at most 600 | uV | 458.35 | 404.3 | 420.64 | 503.47 | 521.19 | schematic, biquad A extracted |
+| out_1pct_thd | at least 300 | mV | 471.36 | 371.12 | 464.58 | 328.86 | 548.47 | schematic, biquad A extracted |
+| supply_current | at most 280 | uA | 238.55 |  |  |  |  | schematic, biquad A extracted |
+| peak_gain_sigma | at most 0.5 | dB | 0.23659 (sigma of 30 samples) |  |  |  |  | schematic, biquad A extracted |
+| function_tt | -1.5 to 1.5 | dB | 0.045586 |  |  |  |  | schematic, biquad A extracted |
+| loop_stability | at least 45 | deg | 55.478 | 59.533 | 56.844 | 54.688 | 52.244 | schematic, biquad A extracted |
+| startup | at most 1000 | us | 511.13 | 580.81 | 530.76 | 476.85 | 436.64 | schematic, biquad A extracted |
+| model_bandwidth | at most 5 | % | 0.6441 | 1.493 | 0.6405 | 1.8 | 0.4601 | model |
+| dynamic_range | at least 60 (stretch) | dB | 58.9 | 57.98 | 61.19 | 54.53 | 59.07 | model |
+| im3 | at most -50 (stretch) | dBc | -22.03 | -16.61 | -27.52 | -15.25 | -25.98 | model |
+| inverter_noise_ff_cold | at most 600 | uV |  |  |  | 503.47 |  | schematic, biquad A extracted |
+| peak_gain_sigma_ff_cold | at most 0.5 | dB |  |  |  | 0.37836 (sigma of 30 samples) |  | schematic, biquad A extracted |
+| peak_gain_sigma_ss_hot | at most 0.5 | dB |  |  | 0.18802 (sigma of 30 samples) |  |  | schematic, biquad A extracted |
+| overload_recovery | at most 1000 | us | 125.64 | 371.54 | 130.6 | 434.47 | 125.7 | schematic, biquad A extracted |
+| stagger_ratio | 1.04965 to 1.05175 |  | 1.0511 |  |  |  |  | schematic, biquad A extracted |
+
+Biquad A alone, from `signoff run signoff/bqa.toml` (build/signoff/bqa). Verdict of that run: PASS.
+
+| row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | from |
+|---|---|---|---|---|---|---|---|---|
+| bqa_q | 18.2 to 22.2 |  | 20.206 |  | 19.141 | 21.463 |  | extracted |
+<!-- rows: end -->
 
 ![tuned response at the five corners](doc/response.png)
 
-The plots come from `python3 doc/make_plots.py` (needs matplotlib; `signoff sim signoff/livq.toml
-blk_response` at each corner) and `make layout-plot`. The crossings of process, supply, temperature and
-passives beyond the locked corners are in `doc/crossings.md` (every row met; peak gain -0.51 to +0.51 dB
-over all twelve), and 100 mismatch samples at tt and ff_cold in `doc/mismatch.md`. The design review's
-findings and what covers each are in `doc/design_review.rst`, and the design failures met on the way in
-`doc/failures.md`.
-
-Not built yet, and so not in the table's figures: the real-number model (third release: the model_bandwidth
-row and the stretch rows dynamic_range and im3) and the fault that must move one of the model's figures.
-Everything open is in `signoff/pending`, which CI prints.
+The stretch rows dynamic_range and im3 are missed: the inverter's triode pair limits in-band
+intermodulation (see the datasheet's known limits). They are printed and gate nothing. Everything open is
+in `signoff/pending`, which CI prints.
 
 ## Use
 
     make             # the tuned filter at typical: the tune, ac, function, noise and supply benches
-    make check       # CI: the tests, biquad A's GDS, then signoff run on each configuration in signoff/,
+    make check       # CI: the tests, biquad A's GDS, then signoff run --release on each configuration in signoff/,
                      # then the pending list
     make layout      # build/gds/livq_bqa.gds from layout/biquad.py
     make budget      # the error budget's design numbers (Python, model figures)
     make crossings   # the shortest benches at the crossings (outside CI, a few minutes)
     make mismatch    # 100 mismatch samples at tt and ff_cold (outside CI)
+    make model       # the model bench at tt: block benches, tuned transistors, the model in Icarus and Verilator
+    make records     # every long sweep, each writing its record in doc/records/ (outside CI)
+    make plots       # the datasheet's plots from the records (needs matplotlib)
 
 `make check` needs the sign-off command `signoff` (installed on this kind of machine; `signoff help`), ngspice
 45, Magic, netgen, a Python with the klayout module ($PYTHON_EXE) and the SKY130 kit under $PDK_ROOT. The last
 line that `signoff run` prints is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
 that failed stands in `signoff/pending` with its reason. `signoff run signoff/bqa.toml` ends in SIGNOFF PASS
-(DRC, LVS, extraction, the drawn biquad's Q and the planted layout fault), and `signoff run
-signoff/livq.toml` in SIGNOFF OPEN, for the model's row.
+(DRC, LVS, extraction, the drawn biquad's Q and the planted layout fault), and so does `signoff run
+signoff/livq.toml` (every row at every corner, the model's agreement, and both planted circuit faults).
 
 ## Pins
 
 | pin | use |
 |---|---|
 | in | signal input, AC-coupled inside (any DC level from 0 V to vdd); the benches drive it from 1 kOhm |
-| out | output, source follower, idles about 0.9 V below Vg0; drives 2 pF |
+| out | output, source follower, idles about 0.72 V below the biquads' level Vg0; drives 2 pF |
 | vtune | tuning voltage, 0.10 to 0.60 V, high impedance (a 1.5 MOhm, 20 pF filter inside); the centre rises with it; nominal 0.314 V (typical's tuned value) |
 | iref | reference current input: 5 uA into the pin |
 | vdd, vss | 3.0 to 3.6 V supply, ground |
@@ -112,8 +119,9 @@ signoff/livq.toml` in SIGNOFF OPEN, for the model's row.
 livq_buf; livq_bqa, livq_bqb and livq above them) · `layout/` biquad A's klayout.db script and its plot ·
 `benches/` ngspice decks (one per row, block benches blk_*, and the included measurements *.inc) ·
 `budget/` the Python error budget · `signoff/` the sign-off configurations, the locked limits, the pending
-list and, in `extra/`, the crossings · `tests/` pytest (`cases/` decks with known answers, `faults/` planted
-faults) · `doc/` plots, review table, crossings, mismatch records and design failures · `Makefile` ·
+list and, in `extra/`, the crossings and the long sweeps · `model/` the real-number SystemVerilog model and
+its Python driver · `tests/` pytest (`cases/` decks with known answers, `faults/` planted
+faults) · `doc/` datasheet, plots, review table, crossings, sweep records and design failures · `Makefile` ·
 `.ci/run`.
 
 References, cited by title and section: G. Groenewold, "A High-Dynamic-Range Integrated Continuous-Time

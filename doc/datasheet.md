@@ -62,7 +62,45 @@ ss_hot (3.0 V, 85 C, high R and C), ff_cold (3.6 V, -40 C, low R and C) and ff_h
 C). Every figure except the tuning range is taken with the centre tuned to 100 kHz.
 
 <!-- rows: begin -->
+From `signoff run signoff/livq.toml` (build/signoff/livq). An empty cell is a corner that the row does not hold. Verdict of that run: PASS.
+
+| row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | from |
+|---|---|---|---|---|---|---|---|---|
+| tune_low | at most 90 | kHz | 32.924 | 44.219 | 21.013 | 58.22 | 27.843 | schematic, biquad A extracted |
+| tune_high | at least 112 | kHz | 185.92 | 250.84 | 117.86 | 330.59 | 155.97 | schematic, biquad A extracted |
+| untuned_centre | none (stretch) | kHz | 100.19 | 135.16 | 63.675 | 177.97 | 84.253 | schematic, biquad A extracted |
+| vtune_at_100k | none (stretch) | V | 0.3135 | 0.23036 | 0.50399 | 0.17385 | 0.37555 | schematic, biquad A extracted |
+| centre | 99.5 to 100.5 | kHz | 100.04 | 100.02 | 100.03 | 100.01 | 100.04 | schematic, biquad A extracted |
+| bandwidth | 6 to 8 | kHz | 7.0052 | 6.9555 | 7.0301 | 6.8843 | 7.0616 | schematic, biquad A extracted |
+| peak_gain | -1.5 to 1.5 | dB | -0.016901 | 0.40113 | -0.40074 | 0.49307 | -0.35308 | schematic, biquad A extracted |
+| atten_50k | at least 40 | dB | 53.266 | 53.579 | 52.769 | 53.906 | 53.059 | schematic, biquad A extracted |
+| atten_200k | at least 40 | dB | 52.999 | 53.359 | 52.492 | 53.672 | 52.752 | schematic, biquad A extracted |
+| noise | at most 600 | uV | 458.35 | 404.3 | 420.64 | 503.47 | 521.19 | schematic, biquad A extracted |
+| out_1pct_thd | at least 300 | mV | 471.36 | 371.12 | 464.58 | 328.86 | 548.47 | schematic, biquad A extracted |
+| supply_current | at most 280 | uA | 238.55 |  |  |  |  | schematic, biquad A extracted |
+| peak_gain_sigma | at most 0.5 | dB | 0.23659 (sigma of 30 samples) |  |  |  |  | schematic, biquad A extracted |
+| function_tt | -1.5 to 1.5 | dB | 0.045586 |  |  |  |  | schematic, biquad A extracted |
+| loop_stability | at least 45 | deg | 55.478 | 59.533 | 56.844 | 54.688 | 52.244 | schematic, biquad A extracted |
+| startup | at most 1000 | us | 511.13 | 580.81 | 530.76 | 476.85 | 436.64 | schematic, biquad A extracted |
+| model_bandwidth | at most 5 | % | 0.6441 | 1.493 | 0.6405 | 1.8 | 0.4601 | model |
+| dynamic_range | at least 60 (stretch) | dB | 58.9 | 57.98 | 61.19 | 54.53 | 59.07 | model |
+| im3 | at most -50 (stretch) | dBc | -22.03 | -16.61 | -27.52 | -15.25 | -25.98 | model |
+| inverter_noise_ff_cold | at most 600 | uV |  |  |  | 503.47 |  | schematic, biquad A extracted |
+| peak_gain_sigma_ff_cold | at most 0.5 | dB |  |  |  | 0.37836 (sigma of 30 samples) |  | schematic, biquad A extracted |
+| peak_gain_sigma_ss_hot | at most 0.5 | dB |  |  | 0.18802 (sigma of 30 samples) |  |  | schematic, biquad A extracted |
+| overload_recovery | at most 1000 | us | 125.64 | 371.54 | 130.6 | 434.47 | 125.7 | schematic, biquad A extracted |
+| stagger_ratio | 1.04965 to 1.05175 |  | 1.0511 |  |  |  |  | schematic, biquad A extracted |
+
+Biquad A alone, from `signoff run signoff/bqa.toml` (build/signoff/bqa). Verdict of that run: PASS.
+
+| row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | from |
+|---|---|---|---|---|---|---|---|---|
+| bqa_q | 18.2 to 22.2 |  | 20.206 |  | 19.141 | 21.463 |  | extracted |
 <!-- rows: end -->
+
+![tuned response at the five corners](response.png)
+
+![centre against vtune](f0_vtune.png)
 
 ### Dynamic range and linearity
 
@@ -70,6 +108,10 @@ The model bench prints the output at 1% THD over the integrated output noise (dr
 tones at 98.5 and 101.5 kHz, 150 mV rms each at the input (im3_dbc); both are stretch rows and appear in
 the table above. The sweeps behind them are in `doc/records/thd_level.md` (THD against output level, model
 and two transistor points a corner) and `doc/records/im3_level.md` (IM3 against tone level).
+
+![THD against output level](thd_level.png) ![two-tone spectrum](two_tone.png)
+
+![output noise density](noise_density.png)
 
 The IM3 is the filter's weak point. A harmonic of a 100 kHz tone falls where the second biquad attenuates it,
 so the THD row sees little of the distortion inside, but the third-order products of two in-band tones stay
@@ -83,15 +125,17 @@ If your channel must pass two strong adjacent signals, keep each below about 50 
 The real-number model (`model/`, SystemVerilog, Icarus and Verilator) takes each block's G against vtune,
 output conductance, excess phase, noise factor and DC curves from the block benches at the same corner, and
 its capacitors from the cells (biquad A from its extraction). Its -3 dB bandwidth matches the transistors
-within 1.8% at every corner (row model_bandwidth). Its integrated noise reads about 15% above the .noise of
-the transistors, and its 1% THD level within 3% of theirs; the differences per corner are in
-`doc/records/model_agreement.md`. On the same 1 ms two-tone run it is several hundred times faster than
-ngspice (`doc/records/model_speed.md`).
+within 1.8% at every corner (row model_bandwidth). Its integrated noise reads 10 to 20% above the .noise of
+the transistors, as it takes each block's noise factor at 100 kHz as white and leaves out the bias lines. Its
+1% THD level lies within 2.5% of the transistors' at four corners and 14.6% above it at ss_hot, where the
+transistors' THD sits on a second-harmonic plateau near 1% (`doc/crossings.md`). The differences per corner
+are in `doc/records/model_agreement.md`. On the same 1 ms two-tone run at tt the model is 120 times faster
+than ngspice on the transistors in Icarus and 2260 times faster in Verilator (`doc/records/model_speed.md`).
 
 ### Supply current and area
 
 The supply current is 238.6 uA at 3.3 V and 27 C, idle and tuned, with the 5 uA reference (row
-supply_current). Biquad A is 440 um x 303 um; biquad B has the same devices and about the same capacitance,
+supply_current). Biquad A is 440 um x 303 um (below); biquad B has the same devices and about the same capacitance,
 and the bias cell and follower add little, so an estimate for the whole filter is 0.3 mm2 (not drawn).
 
 ### Mismatch
@@ -113,6 +157,8 @@ After the supply ramps (10 us or 1 ms), the output settles within 10 mV of its f
 and the filter then works (row startup). After a 1.5 V peak overload at 100 and then 200 kHz, it recovers in
 126 to 434 us (row overload_recovery). A 1 uA bleed in every transconductor keeps its cascode conducting when
 an overload cuts the triode device off.
+
+![biquad A](layout_bqa.png)
 
 ## Application notes
 
@@ -136,7 +182,7 @@ other values were not simulated.
   54.5 to 61.2 dB (stretch row dynamic_range, at least 60 dB); both come from the inverter's triode pair,
   see above.
 - Only biquad A is drawn. Biquad B's schematic carries the wire loads of A's extraction.
-- The model's noise reads about 15% above the transistors' .noise; the model lacks the bias lines' noise and
-  flicker noise but takes each block's noise factor at 100 kHz as white.
+- The model's noise reads 10 to 20% above the transistors' .noise: it takes each block's noise factor at
+  100 kHz as white and leaves out the bias lines' noise.
 - The stagger ratio is held at tt only (row stagger_ratio); the crossing ff_hot_hirc reads 1.05177, 0.002%
   above that bound.
