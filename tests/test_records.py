@@ -29,3 +29,29 @@ def test_record_lists_its_failures(tmp_path, monkeypatch):
     assert "    signoff sim a b" in text and "- tt: 2 of 11 points missing" in text
     records.write_record("y", "A record", ["c"], [], [])
     assert "None: every point was measured." in (tmp_path / "y.md").read_text()
+
+
+# --- the two-tone products (benches/sweep/im3.inc) -----------------------------------------------------------
+
+from test_benches import num, run_deck  # noqa: E402
+
+LOW = "0.003*sin(2*pi*95.5e3*time+1)"
+HIGH = "0.0003*cos(2*pi*104.5e3*time)"
+
+
+def test_im3_known_products(tmp_path):
+    fig, _ = run_deck("im3_known.sp", tmp_path)
+    assert abs(num(fig, "im3_dbc") + 40) < 0.05
+    assert abs(num(fig, "tone_mv") / (300 / 2 ** 0.5) - 1) < 1e-3
+
+
+def test_im3_takes_the_larger_product_in_either_order(tmp_path):
+    fig, _ = run_deck("im3_known.sp", tmp_path, edits=[(LOW, "0.0003*sin(2*pi*95.5e3*time+1)"),
+                                                        (HIGH, "0.003*cos(2*pi*104.5e3*time)")])
+    assert abs(num(fig, "im3_dbc") + 40) < 0.05
+
+
+def test_im3_missing_output_fails(tmp_path):
+    fig, _ = run_deck("im3_known.sp", tmp_path, edits=[("B1 out 0", "B1 outx 0")])
+    with pytest.raises((AssertionError, ValueError)):
+        num(fig, "im3_dbc")
