@@ -79,8 +79,8 @@ Biquad A alone, from `signoff run signoff/bqa.toml` (build/signoff/bqa). Verdict
 
 ![tuned response at the five corners](doc/response.png)
 
-The stretch rows dynamic_range and im3 are missed: the inverter's triode pair limits in-band
-intermodulation (see the datasheet's known limits). They are printed and gate nothing. Everything open is
+The stretch rows dynamic_range and im3 are missed (in-band intermodulation of two tones; see the datasheet's
+Dynamic range and linearity). They are printed and gate nothing. Everything open is
 in `signoff/pending`, which CI prints.
 
 ## Use

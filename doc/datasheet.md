@@ -115,10 +115,12 @@ and two transistor points a corner) and `doc/records/im3_level.md` (IM3 against 
 
 The IM3 is the filter's weak point. A harmonic of a 100 kHz tone falls where the second biquad attenuates it,
 so the THD row sees little of the distortion inside, but the third-order products of two in-band tones stay
-in band. The inverter's triode pair reaches 1% loss of gain at 90 to 400 mV of input offset (blk_inv), well
-below the biquad swings at 150 mV per tone, and the products reach -15 to -28 dBc. The transistors agree: a
-3 ms two-tone transient at tt gives -21.96 dBc against the model's -22.03 dBc (`doc/records/im3_level.md`).
-If your channel must pass two strong adjacent signals, keep each below about 50 mV rms at the input.
+in band. At 150 mV rms per tone they reach -15 to -28 dBc, and they fall by about 12 dB for each halving of
+the tone level, as third-order products do. The transistors agree: a 3 ms two-tone transient at tt gives
+-21.96 dBc against the model's -22.03 dBc (`doc/records/im3_level.md`). Of the blocks, the inverter has the
+lowest 1% gain-loss level (90 to 405 mV of input offset, blk_inv, against 165 to 277 mV for the integrators,
+blk_int), which points at it; no run has isolated its share. IM3 stays below -50 dBc at every corner only for
+tones of about 25 mV rms or less at the input, so keep strong adjacent signals below that level.
 
 ### Model against transistors
 
@@ -179,8 +181,7 @@ other values were not simulated.
 ## Known limits
 
 - IM3 at 150 mV rms per tone is -15 to -28 dBc (stretch row im3, at most -50 dBc), and the dynamic range is
-  54.5 to 61.2 dB (stretch row dynamic_range, at least 60 dB); both come from the inverter's triode pair,
-  see above.
+  54.5 to 61.2 dB (stretch row dynamic_range, at least 60 dB); see Dynamic range and linearity.
 - Only biquad A is drawn. Biquad B's schematic carries the wire loads of A's extraction.
 - The model's noise reads 10 to 20% above the transistors' .noise: it takes each block's noise factor at
   100 kHz as white and leaves out the bias lines' noise.
