@@ -40,6 +40,7 @@ if $tuned = 1
 * ramp in 10 us, then 1 ms, each with quiet and a burst
   set su_all = 1
   let su_worst = 0
+  let su_vds = -1000
   foreach su_tr 10e-6 1e-3
     let su_t0 = $su_tr
     let su_q1 = su_t0 + 1.3e-3
@@ -71,9 +72,23 @@ if $tuned = 1
 .include benches/harm.inc
 .include benches/working.inc
 
-* keep the worse ramp
+* measure the rise of vds above its final level
 .control
+    let vo_fin = -1
+    let vo_max = -1
+    meas tran vo_fin avg v(xdut.vds) from=$su_q1s to=$su_q2s
+    meas tran vo_max max v(xdut.vds) from=0 to=$su_q1s
+    let vo_rise = 1e3*(vo_max - vo_fin)
+    echo "startup: ramp $su_tr s: vds final $&vo_fin V, largest $&vo_max V"
+
+* keep the worse ramp
     echo "startup: ramp $su_tr s: current/idle $wk_ir, va-vg0 $wk_da mV, vb-vg0 $wk_db mV, burst gain $wk_g dB, settling $st_us us, working $wk_ok"
+    if vo_fin lt 0
+      set su_all = 0
+    end
+    if vo_rise gt su_vds
+      let su_vds = vo_rise
+    end
     if $wk_ok = 0
       set su_all = 0
     else
@@ -89,6 +104,7 @@ end
 * print the settling time
 if $su_all = 1
   echo "settle_us = $&su_worst"
+  echo "vds_overshoot_mv = $&su_vds"
 else
   echo "startup: the filter did not work after a ramp, or did not tune; no figure is printed"
 end

@@ -21,7 +21,7 @@ XMN1A nba vbs vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.
 XMN1B nba vbs vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN1C nba vbs vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPA nba nba vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRA nba vba vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRA nba vba vdd sky130_fd_pr__res_high_po W=0.35 L=100
 XCA vba vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
 * vbpc: a unit copy (XPU, XNU0, XNU1) plus 2 uA, so T4 keeps three times T3's Vdsat at every tuning
@@ -32,7 +32,7 @@ XNU0 nu nu vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4 ad=1.45 as=1.45 pd=10.58
 XNU1 nbc nu vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * vbpc diode: W/L = 2/1, overdrive 4.5 x T3's
 XMPC nbc nbc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRC nbc vbpc vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRC nbc vbpc vdd sky130_fd_pr__res_high_po W=0.35 L=100
 XCC vbpc vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
 * replica of livq_int at vg0, xr held at vds by the amplifier outside (gr)
@@ -43,7 +43,9 @@ XTR3 nbp vbpc pr vdd sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 ad=11.6 as=11.6 pd=80
 XTR4 pr nbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=40 L=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * vbp filter: 3.7 MOhm, 20 pF, as its noise enters all twelve PMOS sources
-XRP nbp vbp vss sky130_fd_pr__res_high_po W=0.35 L=4000
+* Draw XRA, XRC and XRP over an n-well on vdd and run their lines over vdd metal, so that each line
+* follows vdd and the PMOS sources carry no ripple current.
+XRP nbp vbp vdd sky130_fd_pr__res_high_po W=0.35 L=4000
 XCP vbp vdd sky130_fd_pr__cap_mim_m3_1 W=100 L=100
 
 * vg0 = vds + Vgs(MD): MD at a fixed 1 uA, body on its source (isolated p-well)
@@ -63,11 +65,11 @@ XCL vbl vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 * vg0 hold: 0.8 pF against coupling
 XCG vg0 vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
-* wire loads, estimated (lines run to both biquads)
+* wire loads, estimated (lines run to both biquads, PMOS lines over vdd)
 CWDS vds vss 100f
-CWBP vbp vss 100f
-CWBC vbpc vss 100f
-CWBA vba vss 100f
+CWBP vbp vdd 100f
+CWBC vbpc vdd 100f
+CWBA vba vdd 100f
 CWBS vbs vss 50f
 CWBL vbl vss 100f
 CWXR xr vss 10f

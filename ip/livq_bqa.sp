@@ -23,7 +23,7 @@ XC2 v2 vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=108
 XC2T v2 vss sky130_fd_pr__cap_mim_m3_1 W=10 L=3.19
 
 * Cq: MIM near C/Q plus four T1-size MOS units for the oxide share of the lag
-XCQ out x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=6
+XCQ out x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=7
 XCQT out x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=6.88
 XCQMA x2 out x2 vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCQMB x2 out x2 vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
