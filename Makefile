@@ -1,17 +1,36 @@
 # livq filter
 
 PYTHON ?= python3
-PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
+GDS := build/gds/livq_bqa.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := tune ac function noise supply
+
+# Stop here without the kit or the klayout Python, because signoff falls back to a default kit without a word.
+ifeq ($(PDK_ROOT),)
+  $(error PDK_ROOT is not set. Set it to the folder that holds the SKY130 kit sky130A)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/sky130A),)
+  $(error PDK_ROOT is $(PDK_ROOT), which holds no sky130A)
+endif
+ifeq ($(PYTHON_EXE),)
+  $(error PYTHON_EXE is not set. Set it to a Python with the klayout module)
+endif
+ifneq ($(shell "$(PYTHON_EXE)" -c 'import klayout.db, klayout.lay' >/dev/null 2>&1 && echo yes),yes)
+  $(error PYTHON_EXE is $(PYTHON_EXE), which has no klayout module)
+endif
 
 .PHONY: all run budget test check thd-tt model layout layout-plot plots crossings mismatch records
 
 all: run
 
-run:
-	@for b in $(TT_BENCHES); do $(SIGNOFF) sim signoff/livq.toml $$b --corner tt || exit 1; done
+# run the main job at typical
+run: $(GDS)
+	@n=0; for b in $(TT_BENCHES); do \
+	  n=$$((n + 1)); \
+	  echo "== bench $$b at tt ($$n of $(words $(TT_BENCHES)))"; \
+	  $(SIGNOFF) sim signoff/extra/typical.toml $$b --corner tt || exit 1; \
+	done
 
 budget:
 	$(PYTHON) -m budget
@@ -19,7 +38,7 @@ budget:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test layout
+check: test $(GDS)
 	@set -e; for c in $(CONFIGS); do \
 	  echo "== signoff run --release $$c"; \
 	  $(SIGNOFF) run --release $$c; \
@@ -27,10 +46,10 @@ check: test layout
 	@echo "== signoff/pending: what is not met or not built yet, with its reason"
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "(empty)"; fi
 
-thd-tt:
+thd-tt: $(GDS)
 	$(SIGNOFF) sim signoff/livq.toml thd --corner tt
 
-model:
+model: $(GDS)
 	PYTHON=$(PYTHON) $(SIGNOFF) sim signoff/livq.toml model --corner tt
 
 plots: layout-plot
@@ -39,7 +58,7 @@ plots: layout-plot
 CROSSINGS := ss_hot_lorc,ss_cold_lorc,ss_cold_hv,ff_cold_hirc,ff_hot_hirc,sf_hot,fs_cold
 CROSS_BENCHES := ac tune noise stab thd blk_int blk_buf blk_biquads
 
-crossings:
+crossings: $(GDS)
 	$(SIGNOFF) sim signoff/extra/crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	  --out build/crossings
 
@@ -49,12 +68,17 @@ mismatch: record-mismatch
 
 records: $(addprefix record-,$(RECORDS))
 
-record-%:
+record-%: $(GDS)
 	$(PYTHON) benches/sweep/records.py $*
 
+# draw biquad A when its script changes
+$(GDS): layout/biquad.py
+	@echo "== layout: drawing $@"
+	$(PYTHON_EXE) layout/biquad.py $@
+
+# Redraw on every call, since a planted layout fault patches the script and then calls make layout.
 layout:
-	$(PYTHON_EXE) layout/biquad.py
+	$(PYTHON_EXE) layout/biquad.py $(GDS)
 
-layout-plot: layout
-	$(PYTHON_EXE) layout/plot.py
-
+layout-plot: $(GDS)
+	$(PYTHON_EXE) layout/plot.py $(GDS)

@@ -423,20 +423,38 @@ def test_corner_rows(results):
         assert abs(r.peak_db_cq) < 0.5
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: V_SW = 0.45 V leaves the triode edge only 20 mV below the "
-                   "0.43 V peak swing, and G falls to 0.82 of its idle value at ff_cold's swing bottom (model); 0.45 V "
-                   "was chosen over 0.6 V for the flatter G (less second harmonic). The thd row measures the outcome.")
-def test_swing_window_keeps_t1_in_triode(results):
+def test_swing_window_keeps_t1_above_triode_edge(results):
     for r in results:
         assert r.lower_margin >= 0.0
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: G at the swing bottom is 0.82 to 0.89 of idle at tt, "
+                   "ss_cold and ff_cold (model), the cost of V_SW = 0.45 V's flatter G; the thd row measures it")
+def test_t1_conductance_at_swing_bottom(results):
+    for r in results:
         assert r.g_at_swing_bottom > 0.9
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: Vdsat(T3) + Vdsat(T4) is 0.405 V at ss_hot (model), 5 mV "
+                   "over the 0.40 V that T4's 40 um width was sized for")
+def test_t3_t4_vdsat_at_ss_hot(results):
     by = {r.name: r for r in results}
     assert by["ss_hot"].vdsat3 + by["ss_hot"].vdsat4 <= 0.40
+
+
+def test_typical_current_within_limit(results):
+    by = {r.name: r for r in results}
     assert by["tt"].current["total"] <= design.CURRENT_LIMIT_A
-    # the current sum is its items
-    c = by["tt"].current
+
+
+def test_current_sum_is_its_items(results):
+    c = next(r for r in results if r.name == "tt").current
     assert c["total"] == pytest.approx(c["integrators"] + c["inverters"] + c["bias"] + c["buffer"])
-    assert c["inverters"] == pytest.approx(2 * (2 * design.K_INV * by["tt"].i1 + design.I_AMP_INV_A))
+
+
+def test_inverter_current_known_answer(results):
+    tt = next(r for r in results if r.name == "tt")
+    assert tt.current["inverters"] == pytest.approx(2 * (2 * design.K_INV * tt.i1 + design.I_AMP_INV_A))
 
 
 def test_headroom_and_t1_noise_pick(results):

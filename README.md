@@ -86,15 +86,21 @@ in `signoff/pending`, which CI prints.
 ## Use
 
     make             # the tuned filter at typical: the tune, ac, function, noise and supply benches
+                     # (signoff/extra/typical.toml, which leaves out the rows held at other corners)
     make check       # CI: the tests, biquad A's GDS, then signoff run --release on each configuration in signoff/,
                      # then the pending list
-    make layout      # build/gds/livq_bqa.gds from layout/biquad.py
+    make layout      # build/gds/livq_bqa.gds from layout/biquad.py, drawn again on every call
     make budget      # the error budget's design numbers (Python, model figures)
     make crossings   # the shortest benches at the crossings (outside CI, a few minutes)
     make mismatch    # 100 mismatch samples at tt and ff_cold (outside CI)
     make model       # the model bench at tt: block benches, tuned transistors, the model in Icarus and Verilator
     make records     # every long sweep, each writing its record in doc/records/ (outside CI)
     make plots       # the datasheet's plots from the records (needs matplotlib)
+
+Every target that simulates or signs off draws biquad A's GDS first when it is missing or older than its
+script. Every target stops at once with one line when PDK_ROOT is unset or holds no sky130A, or when
+PYTHON_EXE is unset or has no klayout module, because signoff would otherwise fall back to a default kit
+without a word.
 
 `make check` needs the sign-off command `signoff` (installed on this kind of machine; `signoff help`), ngspice
 45, Magic, netgen, a Python with the klayout module ($PYTHON_EXE) and the SKY130 kit under $PDK_ROOT. The last
@@ -119,7 +125,8 @@ signoff/livq.toml` (every row at every corner, the model's agreement, and both p
 livq_buf; livq_bqa, livq_bqb and livq above them) · `layout/` biquad A's klayout.db script and its plot ·
 `benches/` ngspice decks (one per row, block benches blk_*, and the included measurements *.inc) ·
 `budget/` the Python error budget · `signoff/` the sign-off configurations, the locked limits, the pending
-list and, in `extra/`, the crossings and the long sweeps · `model/` the real-number SystemVerilog model and
+list, in `common/` the cells, simulator settings and benches that the livq configurations include, and in
+`extra/` the typical main job, the crossings and the long sweeps · `model/` the real-number SystemVerilog model and
 its Python driver · `tests/` pytest (`cases/` decks with known answers, `faults/` planted
 faults) · `doc/` datasheet, plots, review table, crossings, sweep records and design failures · `Makefile` ·
 `.ci/run`.

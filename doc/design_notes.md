@@ -26,19 +26,21 @@ The idle gate level is Vg0 = Vt + (1 + delta)*Vds + V_sw (design review D5, D6).
 Vgs of a diode at 1 uA whose body is on its source (MD, in an isolated p-well), which is Vt + vds + 0.45 V at
 tt. Its V_sw, the margin above the triode edge, is then 0.45 V less 0.35*vds plus the diode's overdrive
 spread, about 0.4 to 0.5 V over the corners, and the budget takes it as the constant 0.45 V. Near 0.45 V, G is
-flattest against the gate voltage. The triode edge then lies only 20 mV below the 0.43 V internal swing (a
-listed miss in `tests/test_budget.py`), and the thd row measures what that costs. The 0.43 V swing is 300 mV
-rms at the output over g_buf.
+flattest against the gate voltage. The triode edge then lies only 20 mV below the 0.43 V internal swing, and
+G at the swing bottom falls to 0.82 to 0.89 of its idle value at tt, ss_cold and ff_cold (`make budget`, a
+listed miss in `tests/test_budget.py`). The thd row measures what that costs. The 0.43 V swing is 300 mV rms at
+the output over g_buf.
 
 MD's current enters the replica's drain xr. MNK takes the same current back at the PMOS diode, so vbp still
 stands for T1's current plus one bleed.
 
 ## PMOS sources and cascode bias (budget/design.py, ip/livq_bias.sp)
 
-The PMOS source T4 and cascode T3 of one unit are 40 um wide, so Vdsat(T3) + Vdsat(T4) stays within 0.40 V
-at ss_hot's idle current of about 15 uA (0.39 V in the model). T4 has L = 4 um for output resistance and
-matching, T3 has L = 1 um. A narrower T4 has less gm and so less noise, but more Vdsat, and ss_hot's upper
-headroom goes first.
+The PMOS source T4 and cascode T3 of one unit are 40 um wide, sized for Vdsat(T3) + Vdsat(T4) within 0.40 V
+at ss_hot's idle current of about 15 uA. The budget (`make budget`) gives 0.405 V, 5 mV over, which is a
+listed miss in `tests/test_budget.py`, and an upper margin of 0.28 V at ss_hot. T4 has L = 4 um for output
+resistance and matching, T3 has L = 1 um. A narrower T4 has less gm and so less noise, but more Vdsat, and
+ss_hot's upper headroom goes first.
 
 The cascode bias vbpc follows a copy of the unit current (XPU, XNU0, XNU1) plus 2 uA from iref, so T4 keeps
 about three times T3's saturation voltage at every tuning.
