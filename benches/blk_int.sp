@@ -4,8 +4,8 @@
 Vdd vdd 0 {vdd}
 Vtune vtune 0 0.3
 Iref vdd iref 5u
-XBIAS vtune iref vdd 0 vds vg0 vbp vbpc vba vbs vbl xr gr livq_bias
-XBAMP vds xr gr vdd 0 vba livq_amp
+XBIAS vtune iref vdd 0 vds vg0 vbp vbpc vba vbs vbl xr gr vnw livq_bias
+XBAMP vds xr gr vdd 0 vba vnw livq_ampv
 
 * Every hold sits on vg0 through a 0.16 uHz low-pass, so the bias cell's noise on vg0 never reaches an
 * integrator's input, output or current input, as it does not in the biquads.
@@ -28,7 +28,7 @@ Vi_i1 in_i1 vio dc 0 ac 0
 Rs_i1 out_i1 so_i1 1 noisy=0
 Vo_i1 so_i1 voo dc 0 ac 0
 XI_i1 in_i1 x_i1 out_i1 g_i1 vdd 0 vbp vbpc vbl livq_int
-XA_i1 vds x_i1 g_i1 vdd 0 vba livq_amp
+XA_i1 xr x_i1 g_i1 vdd 0 vba vnw livq_amp
 CWX_i1 x_i1 0 216f
 CWG_i1 g_i1 0 148f
 CKG_i1 x_i1 g_i1 45.9f
@@ -39,7 +39,7 @@ Rs_i2a out_i2a so_i2a 1 noisy=0
 Vo_i2a so_i2a voo dc 0 ac 0
 Vq_i2a vq_i2a vh dc 0 ac 0
 XI_i2a in_i2a x_i2a out_i2a g_i2a vdd 0 vbp vbpc vbl livq_int
-XA_i2a vds x_i2a g_i2a vdd 0 vba livq_amp
+XA_i2a xr x_i2a g_i2a vdd 0 vba vnw livq_amp
 XCQ_i2a vq_i2a x_i2a sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=6
 XCQT_i2a vq_i2a x_i2a sky130_fd_pr__cap_mim_m3_1 W=10 L=6.88
 XCQMA_i2a x_i2a vq_i2a x_i2a 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -58,7 +58,7 @@ Rs_i2b out_i2b so_i2b 1 noisy=0
 Vo_i2b so_i2b voo dc 0 ac 0
 Vq_i2b vq_i2b vh dc 0 ac 0
 XI_i2b in_i2b x_i2b out_i2b g_i2b vdd 0 vbp vbpc vbl livq_int
-XA_i2b vds x_i2b g_i2b vdd 0 vba livq_amp
+XA_i2b xr x_i2b g_i2b vdd 0 vba vnw livq_amp
 XCQ_i2b vq_i2b x_i2b sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=6
 XCQT_i2b vq_i2b x_i2b sky130_fd_pr__cap_mim_m3_1 W=10 L=4.13
 XCQMA_i2b x_i2b vq_i2b x_i2b 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -4,8 +4,8 @@
 Vdd vdd 0 {vdd}
 Vtune vtune 0 0.3
 Iref vdd iref 5u
-XBIAS vtune iref vdd 0 vds vg0 vbp vbpc vba vbs vbl xr gr livq_bias
-XBAMP vds xr gr vdd 0 vba livq_amp
+XBIAS vtune iref vdd 0 vds vg0 vbp vbpc vba vbs vbl xr gr vnw livq_bias
+XBAMP vds xr gr vdd 0 vba vnw livq_ampv
 
 * Every hold sits on vg0 through a 0.16 uHz low-pass, so the bias cell's noise on vg0 never reaches the
 * inverter's input, as it does not in the biquads.
@@ -16,10 +16,10 @@ Eh vh 0 vgf 0 1
 * inverter and its four amplifiers, input held
 Vi in vh dc 0 ac 0
 XV in vi xv gv vdd 0 vbp vbpc vbl livq_inv
-XAV1 vds xv gv vdd 0 vba livq_ampv
-XAV2 vds xv gv vdd 0 vba livq_ampv
-XAV3 vds xv gv vdd 0 vba livq_ampv
-XAV4 vds xv gv vdd 0 vba livq_ampv
+XAV1 xr xv gv vdd 0 vba vnw livq_ampv
+XAV2 xr xv gv vdd 0 vba vnw livq_ampv
+XAV3 xr xv gv vdd 0 vba vnw livq_ampv
+XAV4 xr xv gv vdd 0 vba vnw livq_ampv
 
 * inverter wiring, from biquad A's extraction (as in ip/livq_bqb.sp)
 CWXV xv 0 135f
@@ -30,7 +30,7 @@ CKGI vi gv 9.7f
 
 * load on vi: int2's input and the vi wire
 XL vi xl vl gl vdd 0 vbp vbpc vbl livq_int
-XAL vds xl gl vdd 0 vba livq_amp
+XAL xr xl gl vdd 0 vba vnw livq_amp
 Vl vl vh dc 0
 CWVI vi 0 45f
 

@@ -2,18 +2,19 @@
 .include ip/livq_bqa.sp
 .include ip/livq_bias.sp
 .include ip/livq_amp.sp
+.include ip/livq_ampv.sp
 
 * bias
 Vdd vdd 0 {vdd}
 Vtune vtune 0 0.3
 Iref vdd iref 5u
-XBIAS vtune iref vdd 0 vds vg0 vbp vbpc vba vbs vbl xr gr livq_bias
-XBAMP vds xr gr vdd 0 vba livq_amp
+XBIAS vtune iref vdd 0 vds vg0 vbp vbpc vba vbs vbl xr gr vnw livq_bias
+XBAMP vds xr gr vdd 0 vba vnw livq_ampv
 
 * biquad A from the 1 kOhm source
 Vsig src 0 dc 1.65 ac 1
 Rsrc src in 1k
-XDUT in out vdd 0 vds vbp vbpc vba vbl livq_bqa
+XDUT in out vdd 0 xr vbp vbpc vba vbl vnw livq_bqa
 
 * load: biquad B's input capacitor into its held drain
 XCL out xl sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=10

@@ -2,14 +2,14 @@
 .subckt livq in out vtune iref vdd vss
 
 * bias and the replica's regulating amplifier, small pair for little coupling into vds
-XBIAS vtune iref vdd vss vds vg0 vbp vbpc vba vbs vbl xr gr livq_bias
-XBAMP vds xr gr vdd vss vba livq_ampv
+XBIAS vtune iref vdd vss vds vg0 vbp vbpc vba vbs vbl xr gr vnw livq_bias
+XBAMP vds xr gr vdd vss vba vnw livq_ampv
 
 * two stagger-tuned biquads and the follower
 * The biquads' amplifiers take the replica's held drain xr, not the filtered vds, so their gates cannot
 * pump the 1.5 MOhm line at power-up.
-XA in va vdd vss xr vbp vbpc vba vbl livq_bqa
-XB va vb vdd vss xr vbp vbpc vba vbl livq_bqb
+XA in va vdd vss xr vbp vbpc vba vbl vnw livq_bqa
+XB va vb vdd vss xr vbp vbpc vba vbl vnw livq_bqb
 XBUF vb out vdd vss vbs livq_buf
 
 * wire loads, estimated, with the follower's p-well junction on out (0.15 pF)

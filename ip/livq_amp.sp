@@ -1,14 +1,15 @@
 * livq_amp regulating amplifier
-.subckt livq_amp ip im out vdd vss vba
+.subckt livq_amp ip im out vdd vss vba vnw
 
 * tail: 6 uA, two vba diode copies, halves pair noise
 XMT t vba vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMT2 t vba vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* pair: 4000 um2 each for 0.2 mV offset, weak inversion
-* Put the pair in its own n-well on t, because with the body on vdd the gates couple vdd into x.
-XM1 d1 ip t t sky130_fd_pr__pfet_g5v0d10v5 W=400 L=10 nf=10 ad=58 as=69.6 pd=402.9 ps=483.5
-XM2 out im t t sky130_fd_pr__pfet_g5v0d10v5 W=400 L=10 nf=10 ad=58 as=69.6 pd=402.9 ps=483.5
+* pair: 4000 um2 each for 0.2 mV offset, weak inversion, in the quiet well vnw
+* The well sits on vnw, vdd filtered, because the gate-to-body capacitance on x would carry vdd ripple
+* into the integrator's current input.
+XM1 d1 ip t vnw sky130_fd_pr__pfet_g5v0d10v5 W=400 L=10 nf=10 ad=58 as=69.6 pd=402.9 ps=483.5
+XM2 out im t vnw sky130_fd_pr__pfet_g5v0d10v5 W=400 L=10 nf=10 ad=58 as=69.6 pd=402.9 ps=483.5
 
 * mirror: L = 20 keeps its share of offset small
 XM3 d1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58

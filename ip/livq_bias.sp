@@ -1,5 +1,5 @@
 * livq_bias replica bias generator
-.subckt livq_bias vtune iref vdd vss vds vg0 vbp vbpc vba vbs vbl xr gr
+.subckt livq_bias vtune iref vdd vss vds vg0 vbp vbpc vba vbs vbl xr gr vnw
 
 * vtune filter: 1.5 MOhm, 20 pF; its noise reaches every T1 through g_ds1
 XRT vtune vds vss sky130_fd_pr__res_high_po W=0.35 L=1615
@@ -11,6 +11,10 @@ XMN0B iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=
 XMN0C iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN0D iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN0E iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* vnw: the amplifiers' well, vdd filtered by 1.5 MOhm and 20 pF, carries only leakage
+XRW vdd vnw vss sky130_fd_pr__res_high_po W=0.35 L=1615
+XCW vnw vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100
 
 * vbs filter: 93 kOhm, 0.8 pF
 XRS iref vbs vss sky130_fd_pr__res_high_po W=0.35 L=100
@@ -42,6 +46,10 @@ XTR2 nbp gr xr vss sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 ad=11.6 as=11.6 pd=80.5
 XTR3 nbp vbpc pr vdd sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XTR4 pr nbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=40 L=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
+* replica loop compensation, and xr held at high frequency, as it carries every biquad amplifier's gate
+XCR gr vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100
+XCX xr vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100
+
 * vbp filter: 3.7 MOhm, 20 pF, as its noise enters all twelve PMOS sources
 * Draw XRA, XRC and XRP over an n-well on vdd and run their lines over vdd metal, so that each line
 * follows vdd and the PMOS sources carry no ripple current.
@@ -72,6 +80,7 @@ CWBC vbpc vdd 100f
 CWBA vba vdd 100f
 CWBS vbs vss 50f
 CWBL vbl vss 100f
+CWNW vnw vss 100f
 CWXR xr vss 10f
 CWGR gr vss 10f
 

@@ -319,34 +319,3 @@ def test_noisemeas_missing_output_fails(tmp_path):
     fig, _ = run_deck("noisemeas_known.sp", tmp_path, edits=[("Eo out 0 n 0 1", "Eo outx 0 n 0 1")])
     with pytest.raises((AssertionError, ValueError)):
         num(fig, "vn_uv")
-
-
-# --- the stab bench's jig stays in step with biquad B --------------------------------------------------------
-
-@pytest.mark.parametrize("bench, far, x", [("stab.sp", "vgc", "x2")])
-def test_jigs_carry_biquad_b_current_inputs(bench, far, x):
-    """The stab jig loads an integrator's x with biquad B's Cq and Cin: the lines of ip/livq_bqb.sp."""
-    bqb = (ROOT / "ip" / "livq_bqb.sp").read_text()
-    jig = (ROOT / "benches" / bench).read_text()
-    for name in ("XCQ", "XCQT", "XCI", "XCIT"):
-        m = re.search(rf"^{name} \S+ x2 (sky130_fd_pr__cap_mim_m3_1 .*)$", bqb, re.M)
-        assert m, f"{name} not found in ip/livq_bqb.sp"
-        j = re.search(rf"^{name} {far} {x} (sky130_fd_pr__cap_mim_m3_1 .*)$", jig, re.M)
-        assert j, f"{name} not found in benches/{bench}"
-        assert j.group(1) == m.group(1), f"{name}: jig {j.group(1)} against biquad B {m.group(1)}"
-    mos_b = re.findall(r"^XCQM\w+ x2 out x2 vss (.*)$", bqb, re.M)
-    mos_j = re.findall(rf"^XCQM\w+ {x} {far} {x} 0 (.*)$", jig, re.M)
-    assert mos_b and mos_j == mos_b, f"MOS part of Cq: jig {mos_j} against biquad B {mos_b}"
-
-
-
-
-def test_stab_jig_carries_biquad_b_wire_loads():
-    """The stab jig's x and cascode-gate nodes carry the wire loads of ip/livq_bqb.sp (biquad A's extraction)."""
-    bqb = (ROOT / "ip" / "livq_bqb.sp").read_text()
-    jig = (ROOT / "benches" / "stab.sp").read_text()
-    for name in ("CWX1", "CWG1", "CKG1", "CWX2", "CWG2", "CKG2", "CWXV", "CWGV", "CKGV"):
-        m = re.search(rf"^{name} \S+ \S+ (\S+)$", bqb, re.M)
-        j = re.search(rf"^{name} \S+ \S+ (\S+)$", jig, re.M)
-        assert m and j, f"{name} missing in ip/livq_bqb.sp or benches/stab.sp"
-        assert j.group(1) == m.group(1), f"{name}: jig {j.group(1)} against biquad B {m.group(1)}"

@@ -16,8 +16,8 @@
 .param cmim = 2f
 .param cox = 3f
 
-* bias: vds follows vtune, vg0 fixed
-.subckt livq_bias vtune iref vdd vss vds vg0 vbp vbpc vba vbs vbl xr gr
+* bias: vds and xr follow vtune, vg0 fixed
+.subckt livq_bias vtune iref vdd vss vds vg0 vbp vbpc vba vbs vbl xr gr vnw
 Eds vds vss vtune vss 1
 Vg0 vg0 vss {vgz}
 Rir iref vss 100k noisy=0
@@ -26,12 +26,19 @@ Rbc vbpc vss 1meg noisy=0
 Rba vba vss 1meg noisy=0
 Rbs vbs vss 1meg noisy=0
 Rbl vbl vss 1meg noisy=0
-Rxr xr vss 1meg noisy=0
+Exr xr vss vtune vss 1
+Rnw vnw vss 1meg noisy=0
 Rgr gr vss 1meg noisy=0
 .ends
 
 * amplifier: out follows ip (Norton form, so copies may share an output)
-.subckt livq_amp ip im out vdd vss vba
+.subckt livq_amp ip im out vdd vss vba vnw
+Ga vss out ip vss 1m
+Ra out vss 1k noisy=0
+.ends
+
+* replica amplifier, as livq_amp
+.subckt livq_ampv ip im out vdd vss vba vnw
 Ga vss out ip vss 1m
 Ra out vss 1k noisy=0
 .ends

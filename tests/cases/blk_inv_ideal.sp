@@ -12,8 +12,8 @@
 .param gk = 46e-6
 .param cgi = 150f
 
-* bias: vds follows vtune, vg0 fixed
-.subckt livq_bias vtune iref vdd vss vds vg0 vbp vbpc vba vbs vbl xr gr
+* bias: vds and xr follow vtune, vg0 fixed
+.subckt livq_bias vtune iref vdd vss vds vg0 vbp vbpc vba vbs vbl xr gr vnw
 Eds vds vss vtune vss 1
 Vg0 vg0 vss {vgz}
 Rir iref vss 100k noisy=0
@@ -22,16 +22,17 @@ Rbc vbpc vss 1meg noisy=0
 Rba vba vss 1meg noisy=0
 Rbs vbs vss 1meg noisy=0
 Rbl vbl vss 1meg noisy=0
-Rxr xr vss 1meg noisy=0
+Exr xr vss vtune vss 1
+Rnw vnw vss 1meg noisy=0
 Rgr gr vss 1meg noisy=0
 .ends
 
 * amplifiers: out follows ip (Norton form, so copies may share an output)
-.subckt livq_amp ip im out vdd vss vba
+.subckt livq_amp ip im out vdd vss vba vnw
 Ga vss out ip vss 1m
 Ra out vss 1k noisy=0
 .ends
-.subckt livq_ampv ip im out vdd vss vba
+.subckt livq_ampv ip im out vdd vss vba vnw
 Ga vss out ip vss 1m
 Ra out vss 1k noisy=0
 .ends

@@ -240,3 +240,21 @@ distortion at ff_cold is an open point of the thd row.
 - With the first synthetic capacitors for biquad B the two biquads sat 1.4% apart and the filter came out
   3.5 kHz wide with +7.5 dB of peak: the test case's B values were not at the design's stagger. Fix: the
   synthetic case uses capacitors at the 1.051 stagger.
+
+## Supply ripple reached the output amplified
+- Seen: `signoff sim signoff/livq.toml psrr` (the filter of the release, biquad A extracted): a ripple on vdd
+  reached the output at +20.6 dB at tt. Schematic runs (`--schematic`, both biquads schematic, so their Q is
+  higher than drawn) then gave +22.3 dB at tt.
+- Cause: each amplifier pair had its body on vdd. The gate-to-body capacitance of the device on x (3.6 pF at
+  x = 0.3 V for livq_amp, measured in a scratch run) carries a vdd current straight into the integrator's
+  current input, and the resonator multiplies it by its Q. The same capacitance on the vds side coupled vdd
+  into the 1.5 MOhm vds line (0.31 of vdd) and pumped it to 1.83 V at a 10 us power-up.
+- Attempt 1, the pairs' bodies on their tails: -22.3 dB at tt, but the loops died at vtune 0.6 V. The tail
+  node then sits only one unbiased PMOS Vgs above x, the failure of the first cut of livq_amp again.
+- Attempt 2, the bias lines referenced to vdd (resistor wells and wire loads of vbp, vbpc, vba on vdd):
+  +3.6 dB at tt. Those lines were a second path, and they had partly cancelled the first.
+- Fix: every pair sits in an n-well on vnw, vdd filtered by 1.5 MOhm and 20 pF in livq_bias, so the body effect
+  and the headroom stay as before while x sees no ripple. The biquads' amplifiers take the replica's held
+  drain xr (20 pF) as their reference instead of the filtered vds, so their gates no longer pump vds at
+  power-up, and the replica's own amplifier is a small livq_ampv with 20 pF on gr. Schematic, tt: -19.3 dB
+  at the centre, vds 10 mV above its final level at a 10 us ramp (was 1.43 V).
