@@ -119,8 +119,9 @@ in band. At 150 mV rms per tone they reach -15 to -28 dBc, and they fall by abou
 the tone level, as third-order products do. The transistors agree: a 3 ms two-tone transient at tt gives
 -21.96 dBc against the model's -22.03 dBc (`doc/records/im3_level.md`). Of the blocks, the inverter has the
 lowest 1% gain-loss level (90 to 405 mV of input offset, blk_inv, against 165 to 277 mV for the integrators,
-blk_int), which points at it; no run has isolated its share. IM3 stays below -50 dBc at every corner only for
-tones of about 25 mV rms or less at the input, so keep strong adjacent signals below that level.
+blk_int), which points at it; no run has isolated its share. At 25 mV rms per tone the model gives -49.66 dBc at ff_cold and
+-51.3 to -61.6 dBc at the other corners (`doc/records/im3_level.md`), so IM3 stays below -50 dBc at every
+corner only for tones below 25 mV rms at the input. Keep strong adjacent signals below that level.
 
 ### Model against transistors
 
@@ -144,8 +145,9 @@ and the bias cell and follower add little, so an estimate for the whole filter i
 
 With 100 fixed-seed mismatch samples, each tuned to 100 kHz, the peak-gain sigma is 0.238 dB at tt and
 0.423 dB at ff_cold, where the tuned vds is least and the regulating amplifiers' offsets weigh most (limit
-0.5 dB). Every sample met the peak-gain and bandwidth rows (`doc/records/mismatch.md`). The CI rows hold 30
-samples at tt, ff_cold and ss_hot.
+0.5 dB). Not every sample meets the peak-gain row: at ff_cold the samples span -0.17 to +1.80 dB, so one
+sample lies outside 0 +- 1.5 dB, and the bandwidth spans 6.03 to 7.42 kHz (`doc/records/mismatch.md`, the
+circuit before the quiet amplifier well). The CI rows hold the sigma of 30 samples at tt, ff_cold and ss_hot.
 
 ### Crossings
 
