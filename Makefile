@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
-GDS := build/gds/livq_bqa.gds
+GDS := build/gds/livq_bqa.gds build/gds/livq_bqb.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := tune ac function noise supply
 
@@ -71,14 +71,14 @@ records: $(addprefix record-,$(RECORDS))
 record-%: $(GDS)
 	$(PYTHON) benches/sweep/records.py $*
 
-# draw biquad A when its script changes
-$(GDS): layout/biquad.py
-	@echo "== layout: drawing $@"
-	$(PYTHON_EXE) layout/biquad.py $@
+# draw both biquads when their script changes
+$(GDS) &: layout/biquad.py
+	@echo "== layout: drawing $(GDS)"
+	$(PYTHON_EXE) layout/biquad.py build/gds
 
 # Redraw on every call, since a planted layout fault patches the script and then calls make layout.
 layout:
-	$(PYTHON_EXE) layout/biquad.py $(GDS)
+	$(PYTHON_EXE) layout/biquad.py build/gds
 
 layout-plot: $(GDS)
-	$(PYTHON_EXE) layout/plot.py $(GDS)
+	$(PYTHON_EXE) layout/plot.py $(GDS) doc/layout.png

@@ -17,7 +17,7 @@ XDUT in out vdd 0 vds vbp vbpc vba vbl livq_bqa
 
 * load: biquad B's input capacitor into its held drain
 XCL out xl sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=10
-XCLT out xl sky130_fd_pr__cap_mim_m3_1 W=10 L=6.93
+XCLT out xl sky130_fd_pr__cap_mim_m3_1 W=10 L=4.80
 Exl xl 0 vds 0 1
 
 * tune to A's centre

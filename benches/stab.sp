@@ -21,14 +21,14 @@ Ip_int1 0 a_int1 dc 0 ac 0
 * int2, loaded by biquad B's Cq and Cin
 XI2 vgc x2 vgc b_int2 vdd 0 vbp vbpc vbl livq_int
 XA2 vds x2 a_int2 vdd 0 vba livq_amp
-XCQ vgc x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=6
-XCQT vgc x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=4.13
+XCQ vgc x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=7
+XCQT vgc x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=2.88
 XCQMA x2 vgc x2 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCQMB x2 vgc x2 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCQMC x2 vgc x2 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCQMD x2 vgc x2 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCI vgc x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=10
-XCIT vgc x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=6.93
+XCIT vgc x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=4.80
 Vp_int2 b_int2 a_int2 dc 0 ac 0
 Ip_int2 0 a_int2 dc 0 ac 0
 

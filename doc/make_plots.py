@@ -47,7 +47,7 @@ def plot_response():
         ax.grid(True, which="both", lw=0.3)
     ax2.axhline(-3, color="k", lw=0.5, ls=":")
     ax1.legend(fontsize=7)
-    fig.text(0.01, 0.01, "biquad A extracted (C only), the rest schematic; signoff sim ... blk_response; doc/make_plots.py",
+    fig.text(0.01, 0.01, "both biquads extracted (C only), the rest schematic; signoff sim ... blk_response; doc/make_plots.py",
              fontsize=6)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     out = ROOT / "doc" / "response.png"
@@ -93,7 +93,7 @@ def plot_f0_vtune():
     ax.set(xlabel="vtune (V)", ylabel="centre (kHz)", title="centre against vtune, untuned")
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=7)
-    save(plt, fig, "f0_vtune.png", "transistors, biquad A extracted; doc/records/f0_vtune.md; doc/make_plots.py")
+    save(plt, fig, "f0_vtune.png", "transistors, both biquads extracted; doc/records/f0_vtune.md; doc/make_plots.py")
 
 
 def plot_thd_level():
@@ -122,7 +122,7 @@ def plot_noise_density():
     ax.set(xlabel="frequency (kHz)", ylabel="nV/sqrt(Hz)", title="output noise density, tuned")
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7)
-    save(plt, fig, "noise_density.png", "transistors (.noise), biquad A extracted; doc/records/noise_density.md")
+    save(plt, fig, "noise_density.png", "transistors (.noise), both biquads extracted; doc/records/noise_density.md")
 
 
 def plot_two_tone():

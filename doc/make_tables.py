@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 TARGETS = [ROOT / "doc" / "datasheet.md", ROOT / "README.md"]
 BEGIN, END = "<!-- rows: begin -->", "<!-- rows: end -->"
-SOURCE = {"schematic": "schematic, biquad A extracted", "layout": "extracted", "model": "model"}
+SOURCE = {"schematic": "schematic, both biquads extracted", "layout": "extracted", "model": "model"}
 
 
 def say(text):
@@ -94,7 +94,7 @@ def agreement():
     lines = ["# Model against transistors", "",
              "Written by `python3 doc/make_tables.py` from the logs of `signoff run signoff/livq.toml`",
              "(build/signoff/livq): the model bench's figures against the transistor rows of the same run",
-             "(biquad A extracted, C only, the rest schematic). The model is tuned to 100 kHz on its own.", "",
+             "(both biquads extracted, C only, the rest schematic). The model is tuned to 100 kHz on its own.", "",
              "| corner | bw, transistors (kHz) | bw, model (kHz) | difference | noise, transistors (uV) | "
              "noise, model (uV) | difference | 1% THD, transistors (mV) | 1% THD, model (mV) | difference |",
              "|---|---|---|---|---|---|---|---|---|---|"]
@@ -113,6 +113,7 @@ def main():
     lines = table("livq", "From `signoff run signoff/livq.toml` (build/signoff/livq). An empty cell is a corner that "
                   "the row does not hold.")
     lines += [""] + table("bqa", "Biquad A alone, from `signoff run signoff/bqa.toml` (build/signoff/bqa).")
+    lines += [""] + table("bqb", "Biquad B alone, from `signoff run signoff/bqb.toml` (build/signoff/bqb).")
     block = "\n".join([BEGIN, *lines, END])
     for target in TARGETS:
         text = target.read_text()

@@ -1,9 +1,15 @@
-# Biquad A layout
+# Biquad layouts
 import math
 import os
 import sys
 
 import klayout.db as db
+
+# MIM units and trim lengths (um) of each biquad, as in its cell
+CAPACITORS = {
+    "livq_bqa": {"c1": (87, 6.43), "c2": (108, 3.21), "cq": (7, 5.61), "cin": (5, 5.24)},
+    "livq_bqb": {"c1": (93, 2.50), "c2": (102, 9.19), "cq": (7, 2.88), "cin": (10, 4.80)},
+}
 
 # GDS layers of sky130A
 NWELL, DIFF, TAP, POLY = (64, 20), (65, 20), (65, 44), (66, 20)
@@ -43,6 +49,7 @@ TAP_SPACE = 0.40        # diff/tap.15b (0.37)
 STRIP_M1 = 0.34         # m1 over each source or drain strip
 DIFF_SPACE = 0.32       # islands in a row: diff/tap.15a (0.30); their implants and hvntm then merge
 RING_GAP = 1.0          # NMOS and PMOS rings: diff/tap.20 (0.76 n+ tap in n-well to p+ tap)
+WELL_GAP = 2.7          # PMOS rings on other nets: hv n-wells 2.0 apart (nwell.2a 1.27)
 TRUNK_PITCH = 1.0       # m3 trunks 0.5 wide, m3.2 (0.3)
 BAR_WIDTH, BAR_SPACE = 0.50, 0.30  # m2 bars: m2.1 and m2.2 with room for via.5a
 CONTACT_ROW = POLY_CONTACT + LICON_SIZE + POLY_ENCLOSE + 0.15  # gate contacts beyond the diffusion
@@ -293,24 +300,33 @@ def amp(cell, x, y, big):
     mirror_row = ([d1], ["vss", out], [(10, 20 if big else 10, [d1, "vss", out], [d1, d1])])
     mirror, rows_n = stack(cell, left, y, False, [mirror_row])
 
-    # draw the tail, then the pair in common centroid with dummies on the tail node
-    rows = [(["vba"], [t, "vdd"], [(10, 4, ["vdd", t, "vdd"] if big else ["vdd", t], ["vba"] * (2 if big else 1))])]
+    # draw the tail in a well on vdd
+    tail_row = (["vba"], [t, "vdd"], [(10, 4, ["vdd", t, "vdd"] if big else ["vdd", t], ["vba"] * (2 if big else 1))])
+    tail, rows_t = stack(cell, left, mirror.top + RING_GAP, True, [tail_row])
+
+    # Draw the pair in a well of its own on t, common-centroid, with a dummy at each end of a row. A dummy's
+    # gate is on vdd, so it is off, and its diffusion stays on t, as vdd there would forward-bias the junction.
+    rows = []
     if big:
         for a, b, p, q in ((ip, im, d1, out), (im, ip, out, d1), (im, ip, out, d1), (ip, im, d1, out)):
-            gates = [t, a, a, b, b, a, a, b, b, a, a, t]
+            gates = ["vdd", a, a, b, b, a, a, b, b, a, a, "vdd"]
             strips = [t, t, p, t, q, t, p, t, q, t, p, t, t]
-            rows.append(([ip, t], [im, d1, out], [(20, 10, strips, gates)]))
+            rows.append(([ip, t, "vdd"], [im, d1, out], [(20, 10, strips, gates)]))
     else:
-        rows.append(([ip, d1], [im, t, out], [(20, 4, [d1, d1, t, out, t, d1, d1], [d1, ip, im, im, ip, d1])]))
-    well, rows_p = stack(cell, left, mirror.top + RING_GAP, True, rows)
+        for a, b, p, q in ((ip, im, d1, out), (im, ip, out, d1)):
+            gates = ["vdd", a, a, b, b, "vdd"]
+            strips = [t, t, p, t, q, t, t]
+            rows.append(([ip, d1, "vdd"], [im, t, out], [(10, 4, strips, gates)]))
+    well, rows_p = stack(cell, left, tail.top + WELL_GAP, True, rows)
 
     # join the rows on the trunks
-    for bars in rows_n + rows_p:
+    for bars in rows_n + rows_t + rows_p:
         for net, bar in bars.items():
             reach(cell, bar, trunks[net])
     tie(cell, mirror, trunks["vss"])
-    tie(cell, well, trunks["vdd"])
-    box = db.DBox(x, y, max(mirror.right, well.right), well.top)
+    tie(cell, tail, trunks["vdd"])
+    tie(cell, well, trunks[t])
+    box = db.DBox(x, y, max(mirror.right, tail.right, well.right), well.top)
     for net, tx in trunks.items():
         wire(cell, 3, 0.5, [(tx, box.bottom), (tx, box.top)])
 
@@ -430,10 +446,8 @@ def mim_array(cell, x, y, columns, c1, c2, cq, cin):
     return buses, track, db.DBox(buses["in"] - 0.8, y0 - 4.0, buses["v2"] + 0.8, y1 + 4.0)
 
 
-# Placement of livq_bqa
+# Placement of a biquad
 
-# units and trim lengths, as in ip/livq_bqa.sp
-CAPACITORS = {"c1": (87, 9.27), "c2": (108, 3.19), "cq": (6, 6.88), "cin": (5, 4.60)}
 COLUMNS = 29                # of the capacitor array, about as wide as the circuits below it
 BIAS = ["vss", "vdd", "vds", "vba", "vbp", "vbpc", "vbl"]
 LINE = 1.0                  # m4 lines between blocks
@@ -447,15 +461,15 @@ def place(top, child, x, y, mirror=False):
     return lambda px: x + width - px if mirror else x + px
 
 
-def biquad(layout):
-    top = layout.create_cell("livq_bqa")
+def biquad(layout, name, capacitors):
+    top = layout.create_cell(name)
     bias_y = {net: 1.0 + 2.0 * n for n, net in enumerate(BIAS)}
     drops = {net: [] for net in BIAS}
     base = len(BIAS) * 2.0 + 2.0
 
     # draw each amplifier once
     print("drawing the amplifiers", flush=True)
-    big, small = layout.create_cell("livq_bqa_amp"), layout.create_cell("livq_bqa_ampv")
+    big, small = layout.create_cell(f"{name}_amp"), layout.create_cell(f"{name}_ampv")
     pins, big_box = amp(big, 0, 0, True)
     pins_v, small_box = amp(small, 0, 0, False)
 
@@ -513,8 +527,8 @@ def biquad(layout):
     tie(top, p_ring, trunks["vdd"])
 
     # wire A1 and A2 to the core in m4, below their capacitors
-    for y, pairs in ((base + 66.0, [(a1_pins["im"], "x1"), (a2_pins["im"], "x2")]),
-                     (base + 72.0, [(a1_pins["out"], "g1"), (a2_pins["out"], "g2")])):
+    for y, pairs in ((core_y + 1.0, [(a1_pins["im"], "x1"), (a2_pins["im"], "x2")]),
+                     (core_y + 5.0, [(a1_pins["out"], "g1"), (a2_pins["out"], "g2")])):
         for x, net in pairs:
             wire(top, 4, LINE, [(x, y), (trunks[net], y)], {0: 3, 1: 3})
 
@@ -545,8 +559,8 @@ def biquad(layout):
     width = (COLUMNS + 2) * PITCH + 12.8
     array_x = (a2_pins["vdd"] + big_box.width()) / 2 - width / 2 + 8.0
     array_y = base + big_box.height() + 12.0
-    buses, track, array = mim_array(top, array_x, array_y, COLUMNS, CAPACITORS["c1"], CAPACITORS["c2"],
-                                    CAPACITORS["cq"], CAPACITORS["cin"])
+    buses, track, array = mim_array(top, array_x, array_y, COLUMNS, capacitors["c1"], capacitors["c2"],
+                                    capacitors["cq"], capacitors["cin"])
 
     # wire out, x2 and v2 from the array to the core in m4
     for n, (x, net) in enumerate(((buses["out"], "out"), (track, "x2"), (buses["v2"], "v2"))):
@@ -563,14 +577,22 @@ def biquad(layout):
     # label in and out on their buses
     label(top, 5, "in", buses["in"], array.bottom + 1.0)
     label(top, 5, "out", buses["out"], array.bottom + 1.0)
+
+    # Label the inner nets on their trunks, as benches break loops at g1, g2 and gv in the extraction.
+    for net in ("x1", "g1", "vi", "xv", "gv", "v2", "x2", "g2"):
+        label(top, 3, net, trunks[net], p_ring.top - 0.2)
     return top
 
 
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.dbu = 0.001
-    biquad(layout)
-    target = sys.argv[1] if len(sys.argv) > 1 else "build/gds/livq_bqa.gds"
-    os.makedirs(os.path.dirname(target), exist_ok=True)
-    layout.write(target)
-    print(f"wrote {target}")
+    folder = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
+    os.makedirs(folder, exist_ok=True)
+    for name, capacitors in CAPACITORS.items():
+        print(f"== {name}", flush=True)
+        layout = db.Layout()
+        layout.dbu = 0.001
+        top = biquad(layout, name, capacitors)
+        target = os.path.join(folder, f"{name}.gds")
+        layout.write(target)
+        box = top.dbbox()
+        print(f"wrote {target} ({box.width():.0f} um x {box.height():.0f} um)", flush=True)

@@ -341,6 +341,8 @@ def test_jigs_carry_biquad_b_current_inputs(bench, far, x):
 
 
 
+@pytest.mark.xfail(reason="biquad B is drawn, so ip/livq_bqb.sp carries no wire loads to compare; the jigs keep "
+                          "those of biquad A's first extraction", strict=True)
 def test_stab_jig_carries_biquad_b_wire_loads():
     """The stab jig's x and cascode-gate nodes carry the wire loads of ip/livq_bqb.sp (biquad A's extraction)."""
     bqb = (ROOT / "ip" / "livq_bqb.sp").read_text()

@@ -75,7 +75,7 @@ def record_f0_vtune():
             failures.append(f"{c}: {11 - len(pts)} of 11 vtune points gave no centre")
         table[c] = dict(pts)
     vts = sorted({v for t in table.values() for v in t})
-    body = ["Centre frequency (kHz, geometric mean of the -3 dB points) at fixed vtune, untuned; biquad A",
+    body = ["Centre frequency (kHz, geometric mean of the -3 dB points) at fixed vtune, untuned; both biquads",
             "extracted (C only), the rest schematic.", "",
             "| vtune (V) | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
     for v in vts:
@@ -97,7 +97,7 @@ def record_noise_density():
             failures.append(f"{c}: {41 - len(pts)} of 41 frequencies missing (the tuning failed?)")
         table[c] = dict(pts)
     freqs = sorted({f for t in table.values() for f in t})
-    body = ["Output noise density (nV/sqrt(Hz), .noise) of the tuned filter; biquad A extracted (C only), the rest",
+    body = ["Output noise density (nV/sqrt(Hz), .noise) of the tuned filter; both biquads extracted (C only), the rest",
             "schematic.", "", "| frequency (kHz) | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
     for f in freqs:
         cells = [f"{table[c][f]:.1f}" if f in table[c] else "-" for c in CORNERS]
@@ -112,7 +112,7 @@ MISMATCH_CORNERS = ["tt", "ff_cold"]
 
 def record_mismatch():
     commands, failures = [], []
-    body = ["The ac bench, 100 fixed-seed mismatch samples at each corner, each tuned to 100 kHz; biquad A",
+    body = ["The ac bench, 100 fixed-seed mismatch samples at each corner, each tuned to 100 kHz; both biquads",
             "extracted (C only), the rest schematic. ff_cold has the least tuned vds, where the regulating",
             "amplifiers' offsets weigh most. Sigma is the sample standard deviation; its standard error from n",
             "samples is sigma/sqrt(2(n - 1)).", "",
@@ -179,7 +179,7 @@ def record_thd_level():
     if rc != 0:
         failures.append(f"the transistor points exited with status {rc}")
     body = ["THD at 100 kHz against the rms output, on the model (Verilator, tuned to 100 kHz at each corner) from",
-            "50 mV up to clipping, and at two input levels (0.2 and 0.6 V peak) on the transistors (biquad A",
+            "50 mV up to clipping, and at two input levels (0.2 and 0.6 V peak) on the transistors (both biquads",
             "extracted, C only, the rest schematic) to anchor it.", "",
             "| corner | source | input (V peak) | output (mV rms) | THD (%) |", "|---|---|---|---|---|"]
     for c, par in params.items():
@@ -216,7 +216,7 @@ def record_im3_level():
     tcmd, rc, _ = signoff_sim(SWEEPS, "two_tone", ["tt"], "build/records/two_tone")
     body = ["IM3 (the larger of the products at 95.5 and 104.5 kHz against the output tones) with two tones at",
             "98.5 and 101.5 kHz, each at the rms input level shown, on the model (Verilator, tuned to 100 kHz);",
-            "one point at tt on the transistors (biquad A extracted, C only, the rest schematic) anchors it.", "",
+            "one point at tt on the transistors (both biquads extracted, C only, the rest schematic) anchors it.", "",
             "| corner | source | tone level (mV rms) | IM3 (dBc) |", "|---|---|---|---|"]
     for c, par in params.items():
         try:
@@ -254,7 +254,7 @@ def record_speed():
     log = ROOT / "build/records/speed_tr/spec/two_tone/tt_tstop_1m/run.log"
     m = re.search(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", log.read_text()) if log.is_file() else None
     body = ["The same 1 ms two-tone run (98.5 and 101.5 kHz, 150 mV rms each, tuned at tt) on the transistors",
-            "in ngspice (biquad A extracted, C only, the rest schematic; transient analysis time as ngspice",
+            "in ngspice (both biquads extracted, C only, the rest schematic; transient analysis time as ngspice",
             "reports it) and on the model (run time of the simulator process, its build left out), one after the",
             "other on one core each.", "", "| simulator | seconds | ngspice over this |", "|---|---|---|"]
     if not m:

@@ -24,17 +24,18 @@ Each biquad's damping capacitor Cq is a MIM part near C/Q and four T1-size MOS c
 cancels the loop lag that comes from gate oxide, so Q and the peak gain are capacitor ratios over the MIM
 corner, and every capacitor is drawn from one 10 um x 10 um MIM unit.
 
-Biquad A is drawn (`layout/biquad.py`, 440 um x 303 um) and checked in KLayout's and Magic's DRC and by
-Magic and netgen's LVS (`signoff/bqa.toml`). Its extraction (C only) is what the filter's benches simulate,
-and biquad B's schematic carries the wire loads that A's extraction shows.
+Both biquads are drawn by one script (`layout/biquad.py`, each 440 um x 309 um) and checked in KLayout's and
+Magic's DRC and by Magic and netgen's LVS (`signoff/bqa.toml`, `signoff/bqb.toml`). Their extractions (C only)
+are what the filter's benches simulate, and each biquad's unit counts are trimmed so that its node totals,
+read from the extractions, hold the stagger ratio (`layout/node_totals.py`).
 
-![biquad A](doc/layout_bqa.png)
+![biquads A (left) and B (right), drawn by layout/biquad.py](doc/layout.png)
 
 ## Results
 
-The table below is copied by `python3 doc/make_tables.py` from the sign-off runs of this commit. Biquad A is
-its extracted layout (C only) and the rest of the filter is the schematic (transistors and kit passives with
-junction areas and estimated wire loads); "model" rows come from the real-number model in `model/`, built from
+The table below is copied by `python3 doc/make_tables.py` from the sign-off runs of this commit. The biquads
+are their extracted layouts (C only) and the rest of the filter is the schematic (transistors and kit passives
+with junction areas and estimated wire loads); "model" rows come from the real-number model in `model/`, built from
 the block benches at the same corner and compared with those transistors. Empty cells are corners that a row
 does not hold. The datasheet, `doc/datasheet.md`, explains each figure, and the long sweeps (THD and IM3
 against level, f0 against vtune, noise density, 100 mismatch samples, the model's speed) are recorded in
@@ -87,9 +88,9 @@ in `signoff/pending`, which CI prints.
 
     make             # the tuned filter at typical: the tune, ac, function, noise and supply benches
                      # (signoff/extra/typical.toml, which leaves out the rows held at other corners)
-    make check       # CI: the tests, biquad A's GDS, then signoff run --release on each configuration in signoff/,
+    make check       # CI: the tests, both biquads' GDS, then signoff run --release on each configuration in signoff/,
                      # then the pending list
-    make layout      # build/gds/livq_bqa.gds from layout/biquad.py, drawn again on every call
+    make layout      # build/gds/livq_bqa.gds and livq_bqb.gds from layout/biquad.py, drawn again on every call
     make budget      # the error budget's design numbers (Python, model figures)
     make crossings   # the shortest benches at the crossings (outside CI, a few minutes)
     make mismatch    # 100 mismatch samples at tt and ff_cold (outside CI)
@@ -97,17 +98,20 @@ in `signoff/pending`, which CI prints.
     make records     # every long sweep, each writing its record in doc/records/ (outside CI)
     make plots       # the datasheet's plots from the records (needs matplotlib)
 
-Every target that simulates or signs off draws biquad A's GDS first when it is missing or older than its
-script. Every target stops at once with one line when PDK_ROOT is unset or holds no sky130A, or when
+Every target that simulates or signs off draws both biquads' GDS first when they are missing or older than
+their script. Every target stops at once with one line when PDK_ROOT is unset or holds no sky130A, or when
 PYTHON_EXE is unset or has no klayout module, because signoff would otherwise fall back to a default kit
 without a word.
 
 `make check` needs the sign-off command `signoff` (installed on this kind of machine; `signoff help`), ngspice
 45, Magic, netgen, a Python with the klayout module ($PYTHON_EXE) and the SKY130 kit under $PDK_ROOT. The last
 line that `signoff run` prints is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
-that failed stands in `signoff/pending` with its reason. `signoff run signoff/bqa.toml` ends in SIGNOFF PASS
-(DRC, LVS, extraction, the drawn biquad's Q and the planted layout fault), and so does `signoff run
-signoff/livq.toml` (every row at every corner, the model's agreement, and both planted circuit faults).
+that failed stands in `signoff/pending` with its reason. `signoff run signoff/bqa.toml` and `signoff run
+signoff/bqb.toml` check DRC, LVS, extraction and the drawn biquad's Q (the first also the planted layout
+fault). Their LVS fails until livq_amp and livq_ampv list the amplifiers' dummies, which the layout ties to the
+rails (Design failures, "Biquad B's layout and the second trim"). `signoff run signoff/livq.toml` checks every
+row at every corner, the model's agreement and both planted circuit faults. Since the amplifiers' pairs moved
+into wells on their tails, the filter no longer tunes to 100 kHz at ss_hot (same section).
 
 ## Pins
 
@@ -122,7 +126,7 @@ signoff/livq.toml` (every row at every corner, the model's agreement, and both p
 ## Layout of the repository
 
 `ip/` one cell a file (hand-written SPICE; leaf cells livq_amp, livq_ampv, livq_int, livq_inv, livq_bias,
-livq_buf; livq_bqa, livq_bqb and livq above them) · `layout/` biquad A's klayout.db script and its plot ·
+livq_buf; livq_bqa, livq_bqb and livq above them) · `layout/` the biquads' klayout.db script, its plot and the node totals ·
 `benches/` ngspice decks (one per row, block benches blk_*, and the included measurements *.inc) ·
 `budget/` the Python error budget · `signoff/` the sign-off configurations, the locked limits, the pending
 list, in `common/` the cells, simulator settings and benches that the livq configurations include, and in

@@ -13,7 +13,7 @@ on-chip or off-chip tuning loop can hold it at 100 kHz over process, supply and 
 - Peak gain 0 dB, held by capacitor ratios over the MIM corner (-0.40 to +0.49 dB at the five corners)
 - Output noise 404 to 521 uV rms (1 kHz to 1 MHz), 1% THD at 329 to 548 mV rms
 - 239 uA from 3.3 V, reference current included
-- Biquad A drawn and extracted (440 um x 303 um); the filter's figures use its extraction
+- Both biquads drawn and extracted (each 440 um x 309 um)
 
 ## Pins
 
@@ -126,7 +126,7 @@ tones of about 25 mV rms or less at the input, so keep strong adjacent signals b
 
 The real-number model (`model/`, SystemVerilog, Icarus and Verilator) takes each block's G against vtune,
 output conductance, excess phase, noise factor and DC curves from the block benches at the same corner, and
-its capacitors from the cells (biquad A from its extraction). Its -3 dB bandwidth matches the transistors
+its capacitors from the cells (the biquads from their extractions). Its -3 dB bandwidth matches the transistors
 within 1.8% at every corner (row model_bandwidth). Its integrated noise reads 10 to 20% above the .noise of
 the transistors, as it takes each block's noise factor at 100 kHz as white and leaves out the bias lines. Its
 1% THD level lies within 2.5% of the transistors' at four corners and 14.6% above it at ss_hot, where the
@@ -137,8 +137,8 @@ than ngspice on the transistors in Icarus and 2260 times faster in Verilator (`d
 ### Supply current and area
 
 The supply current is 238.6 uA at 3.3 V and 27 C, idle and tuned, with the 5 uA reference (row
-supply_current). Biquad A is 440 um x 303 um (below); biquad B has the same devices and about the same capacitance,
-and the bias cell and follower add little, so an estimate for the whole filter is 0.3 mm2 (not drawn).
+supply_current). Each biquad is 440 um x 309 um (below), and the bias cell and follower add little, so an
+estimate for the whole filter is 0.3 mm2 (not drawn).
 
 ### Mismatch
 
@@ -160,7 +160,7 @@ and the filter then works (row startup). After a 1.5 V peak overload at 100 and 
 126 to 434 us (row overload_recovery). A 1 uA bleed in every transconductor keeps its cascode conducting when
 an overload cuts the triode device off.
 
-![biquad A](layout_bqa.png)
+![biquads A (left) and B (right), drawn by layout/biquad.py](layout.png)
 
 ## Application notes
 
@@ -182,7 +182,10 @@ other values were not simulated.
 
 - IM3 at 150 mV rms per tone is -15 to -28 dBc (stretch row im3, at most -50 dBc), and the dynamic range is
   54.5 to 61.2 dB (stretch row dynamic_range, at least 60 dB); see Dynamic range and linearity.
-- Only biquad A is drawn. Biquad B's schematic carries the wire loads of A's extraction.
+- LVS of both biquads fails until livq_amp and livq_ampv list the amplifiers' dummies, which the layout
+  ties to the rails (Design failures, "Biquad B's layout and the second trim").
+- With the amplifiers' input pairs in wells on their tails, both biquads' Q reaches 27 to 29 at ss_hot and
+  the filter no longer tunes to 100 kHz there within 0.6 V; the figures above predate that change.
 - The model's noise reads 10 to 20% above the transistors' .noise: it takes each block's noise factor at
   100 kHz as white and leaves out the bias lines' noise.
 - The stagger ratio is held at tt only (row stagger_ratio); the crossing ff_hot_hirc reads 1.05177, 0.002%

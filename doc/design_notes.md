@@ -165,12 +165,57 @@ Each transconductor unit has a bleed of 0.44 to 0.96 uA from x, at 0.5 V of over
 keeps the cascode conducting when an overload cuts T1 off, so Cq's current still reaches the output. It covers
 Cq up to 0.56 to 0.82 V peak on v1.
 
-## Layout of biquad A (layout/biquad.py)
+## Layout of the biquads (layout/biquad.py)
+
+One function draws both biquads, and the unit counts and trim lengths of each are set at the top of the
+script, as in its cell. Each biquad is 440 um x 309 um (136,040 um^2).
 
 C1, C2, Cq and Cin are drawn common-centroid from one 10 um MIM unit, in a ring of dummies. Rows of top plates
 on out (C1, Cq) alternate with rows on v2 (C2) about a middle row of Cin, with vss shields in met4 between
 rows, so out and v2 never face. Cq and Cin sit in the middle, where their x2 bottom plates join, and the v2
 bus runs on the far side of the array from out.
+
+Each amplifier's input pair sits in an n-well of its own, tapped to the tail node t, and its tail devices in a
+second n-well on vdd, 2.7 um away. livq_amp's pair is four rows of cross-coupled fingers (W = 20 um) and
+livq_ampv's two rows (W = 10 um), each row common-centroid with a dummy at both ends. A dummy's gate is on its
+rail (vdd for PMOS, vss for NMOS) and its diffusion on the potential of its well, so the pair's dummies keep
+their diffusion on t. Diffusion at vdd in a well on t would forward-bias the junction.
+
+The inner nets (x1, g1, vi, xv, gv, v2, x2, g2) are labelled on their m3 trunks, so that benches can reach
+them in the extracted netlists.
+
+## Node totals of the biquads (layout/node_totals.py)
+
+The stagger needs node totals, not drawn values, in the ratio C_A/C_B = f_B/f_A = 1.0507 (design review D3).
+`python3 layout/node_totals.py` reads both extracted netlists after `signoff run signoff/bqa.toml` and
+`signoff run signoff/bqb.toml`. It counts every MIM at the kit's typical value, each MOS unit of Cq at
+170 fF and the extracted wiring, and adds the loads that no netlist holds. These are the devices on out and v2,
+equal in both biquads (block benches at tt), biquad B's input on A's output, and the follower's input on B's.
+
+The loop lag is not a ratio. It is G times the delay of the regulating loops plus gate-oxide feedthrough,
+the same capacitance in both biquads at one G, so Cq itself cannot follow 1.0507. The damping that Q and
+the peak gains see is Cq less the lag, and that part holds the ratio. The lag is 1.12 pF at tt, read from
+biquad A extracted (bqa bench, Cq less Cin/(peak gain)), where the totals give Q = 23.35 pF/1.153 pF = 20.26
+against 20.27 simulated. Cin then follows the peak gains, Cin_A = Cq'_A/g_buf and Cin_B = 2.0012 Cq'_B, so
+Cin_A/Cin_B is 1.0507/(2.0012 g_buf) = 0.5277.
+
+Node totals at tt from the extracted netlists (C only) of `signoff run signoff/bqa.toml --only pex` and
+`signoff run signoff/bqb.toml --only pex` at this commit, read by `python3 layout/node_totals.py`:
+
+| node | A (pF) | B (pF) | A/B | target | error |
+|---|---|---|---|---|---|
+| out | 23.6097 | 22.4694 | 1.05075 | 1.0507 | +0.005% |
+| v2 | 23.0961 | 21.9821 | 1.05068 | 1.0507 | -0.002% |
+| Cq, out to x2 | 2.2726 | 2.2168 | 1.02517 | | |
+| Cq less the lag | 1.1526 | 1.0968 | 1.05088 | 1.0507 | +0.017% |
+| Cin, in to x2 | 1.1593 | 2.1970 | 0.52769 | 0.52767 | +0.003% |
+
+The unit counts behind them are C1 87 + 6.43 um, C2 108 + 3.21 um, Cq 7 + 5.61 um and Cin 5 + 5.24 um for A,
+and C1 93 + 2.50 um, C2 102 + 9.19 um, Cq 7 + 2.88 um and Cin 10 + 4.80 um for B (units of 10 um x 10 um, then
+a trim of W = 10 um and the length given). At tt the extracted biquads alone give Q 20.27 and +0.04 dB for A
+(bqa bench) and Q 20.25 and +5.99 dB for B (bqb bench). In the tuned filter f_B/f_A is 1.0514, with a
+bandwidth of 7.02 kHz and a peak of +0.06 dB (`signoff sim signoff/livq.toml blk_biquads --corner tt` and
+`ac --corner tt`, both biquads extracted, the rest schematic).
 
 ## Benches (benches/)
 

@@ -3,7 +3,7 @@
 Each failure met while designing livq, with its cause and its fix. Figures name the run that showed them;
 "scratch run" means a plain ngspice deck outside the project (kit models loaded as `signoff sim` loads them),
 with ideal bias lines or a stand-in follower where that is said. Figures are from the schematic, except those
-of biquad A's layout (its extraction, C only) and of the budget (model).
+of the biquads' layouts (their extractions, C only) and of the budget (model).
 
 ## livq_amp: input pair in triode (first cut)
 - Seen: an integrator alone at tt, vds 0.3 V (scratch run, ideal bias lines): the triode drain x settled at
@@ -199,6 +199,40 @@ distortion at ff_cold is an open point of the thd row.
 - With the extraction in (blk_biquads at tt, biquad A extracted), f_B/f_A read 1.0756 and the bandwidth 9.9 kHz at tt (A's nodes gained about
   0.52 pF of wiring, B's none). Fix: biquad B's schematic carries A's extracted loads, and A's C1 and C2
   units and the Cq and Cin trims were retrimmed (row stagger_ratio: 1.0511).
+
+## Biquad B's layout and the second trim
+- Seen: `signoff run signoff/bqa.toml --only lvs` after the amplifiers' pairs moved into wells on t: in the
+  layout, port vdd held twelve pfet bodies. Cause: the pairs still sat in the tail's vdd well. Fix: each pair
+  in an n-well of its own, tapped to t, 2.7 um from the tail's well.
+- Seen: the same check with the pair dummies' gates on vdd and their diffusion on t: 30 pfet_g5v0d10v5 in the
+  layout against 24 in the schematic, in both biquads. Cause: a dummy whose gate is on vdd is an off transistor
+  from t to t, a device that LVS compares, not a shorted dummy that it drops, and livq_amp and livq_ampv do not
+  list it. Open: LVS of both biquads fails until the cells list the dummies. The lines are
+  `XMD t vdd t t sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 m=8` in livq_amp and
+  `XMD t vdd t t sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 m=4` in livq_ampv. With them, a copy of this commit
+  passed DRC, LVS and extraction of both biquads, and LVS caught the planted layout fault.
+- Seen: `signoff run signoff/bqa.toml` and `signoff/bqb.toml`: bqa_q 27.44 and bqb_q 29.29 at ss_hot (18.8 and
+  18.5 at ff_cold), both biquads tuned near vtune 0.57 V. The tuned filter at ss_hot no longer reaches 100 kHz
+  within 0.6 V (`signoff sim signoff/livq.toml ac --corner ss_hot`, no figure), and before this layout, with
+  only the cells changed, it tuned at 0.593 V with a 4.28 kHz bandwidth and -1.77 dB of peak. The schematic of
+  biquad A alone gave Q 26.1 at ss_hot with the pairs' bodies on t and 15.9 with them on vdd (bqa bench,
+  --schematic). Cause: the first cut's failure (livq_amp's input pair in triode) is back. Without the body
+  effect the tail node sits one PMOS Vgs above x, so at ss_hot's large vds the amplifiers lose gain, and the
+  loop lag and the tuning both move. Open: a circuit change in livq_amp and livq_ampv.
+- Seen: Magic's capm rules at (150.5, 82) after livq_ampv grew by a second pair row: a via3 inside a MIM. Cause:
+  the m4 lines from A1 and A2 to the core sat at fixed heights, now over an inverter amplifier's compensation
+  capacitor. Fix: the lines sit 1 and 5 um above the core's ring.
+- Seen: bqa bench at tt with Cq at 7 units plus the old trim of 6.88 um: Q 19.90 and -0.25 dB of peak. Cause:
+  with the pairs' bodies on t the loop lag at tt rose from about 0.95 to 1.12 pF, less than the added unit.
+  Fix: Cq trim 5.61 um and Cin trim 5.24 um (Q 20.27, +0.04 dB).
+- Seen: B's C1 wanted a trim of 0.31 um, under the MIM's 1 um minimum width. Fix: A's C1 trim went up to
+  6.43 um, and B's C1 to 2.50 um, both holding the ratio.
+- Seen: blk_biquads at tt with B's wire loads removed but before its [[cell]] entry: f_B/f_A 1.0761, and the
+  ac bench 9.90 kHz wide with -3.34 dB of peak. Cause: B was simulated as a bare schematic. Fix: the [[cell]]
+  livq_bqb entry with its layout key, after which f_B/f_A read 1.0514.
+- The block-bench jigs (blk_int, blk_inv, stab) keep the wire loads of biquad A's first extraction, which the
+  extraction of B now exceeds on xv and gv (175 and 170 fF against 135 and 143 fF). The two tests that held
+  them to biquad B's schematic lines are listed misses, as those lines are gone.
 
 ## Notes left behind in cells and the budget
 - The startup row did not catch three slips planted in the first release: vbp's capacitor on vss, the vbpc
