@@ -11,6 +11,9 @@ XMT2 t vba vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 ad=2.9 as=2.9 pd=20.58 
 XM1 d1 ip t vnw sky130_fd_pr__pfet_g5v0d10v5 W=400 L=10 nf=10 ad=58 as=69.6 pd=402.9 ps=483.5
 XM2 out im t vnw sky130_fd_pr__pfet_g5v0d10v5 W=400 L=10 nf=10 ad=58 as=69.6 pd=402.9 ps=483.5
 
+* dummies at the pair's row ends, off
+XMD t vdd t vnw sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 m=8
+
 * mirror: L = 20 keeps its share of offset small
 XM3 d1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM4 out d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
