@@ -28,7 +28,7 @@ XMPA nba nba vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 ad=2.9 as=2.9 pd=20.5
 XRA nba vba vdd sky130_fd_pr__res_high_po W=0.35 L=100
 XCA vba vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
-* vbpc: a unit copy (XPU, XNU0, XNU1) plus 2 uA, so T4 keeps three times T3's Vdsat at every tuning
+* vbpc: a unit copy (XPU, XNU0, XNU1) plus 2 uA, so T4 keeps about three times T3's Vdsat
 XMN2A nbc vbs vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN2B nbc vbs vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPU nu vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=40 L=4 ad=11.6 as=11.6 pd=80.58 ps=80.58

@@ -3,7 +3,7 @@
 
 * follower: W/L 200/0.9, weak inversion for headroom, L 0.9 against DIBL
 * Place the follower alone in a p-well inside deep n-well, tapped to out, because its body is on out. With
-* the body on vss the gain falls to 0.77.
+* the body on vss the body effect takes the gain well below 0.9.
 XF vdd in out out sky130_fd_pr__nfet_g5v0d10v5 W=200 L=0.9 nf=10
 + ad=58 as=58 pd=5.8 ps=45.8
 

@@ -1,7 +1,7 @@
 * livq_int triode transconductor
 .subckt livq_int in x out g vdd vss vbp vbpc vbl
 
-* T1: G = 13.8 uS at vds 0.3 V, 60 um2 for matching
+* T1: G = 13.7 uS at vds 0.3 V (blk_int, tt), 60 um2 for matching
 XT1 x in vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * T2: regulated cascode, wide for the x-node pole

@@ -43,13 +43,17 @@ resistance and matching, T3 has L = 1 um. A narrower T4 has less gm and so less 
 ss_hot's upper headroom goes first.
 
 The cascode bias vbpc follows a copy of the unit current (XPU, XNU0, XNU1) plus 2 uA from iref, so T4 keeps
-about three times T3's saturation voltage at every tuning.
+about three times T3's saturation voltage. At tt and the tuned vds of 0.31 V, T4 has 0.33 V across it against
+T3's 0.11 V saturation voltage and its own 0.22 V (operating point of the deck of `signoff sim
+signoff/livq.toml psrr --corner tt --schematic`).
 
 ## Inverter and amplifiers (budget/design.py)
 
 The inverter has input and load triode devices of k T1 units each on one x node, and a PMOS source of 2k
-units. With typical's supply current held at 240 uA and the rest given to the amplifiers, k = 2 gives the
-least worst-corner noise of k = 1.5, 2, 2.5 and 3. The triode devices' and PMOS source's share reaches int2 as
+units. With typical's supply current held at 240 uA and the rest given to the amplifiers, the budget (`make
+budget`) gives a worst-corner noise (ff_hot) of 486, 465, 454 and 448 uV for k = 1.5, 2, 2.5 and 3, so k = 3
+has the least. k = 2 is kept because the drawn inverter and the lag compensation of both biquads are built on
+it, and k = 3 would save only 17 uV, 3 % of the noise row. The triode devices' and PMOS source's share reaches int2 as
 2*(xi_T1 + xi_P)/k, but every unit of k costs 2*I1 per inverter, which the amplifiers lose, and their share
 does not fall with k.
 
@@ -124,8 +128,8 @@ the body from the surrounding p-well, and a p-well enclosed by deep n-well is a 
 rules are dnwell.2, dnwell.3, dnwell.5 and nwell.5a/7 (an n-well ring over the deep n-well edge, 0.4 um
 outside and 1.03 um inside), and the junction is modelled as sky130_fd_pr__model__parasitic__diode_pw2dn. Its
 layout must place the follower alone in its p-well, tapped to out, with the n-well ring and the deep n-well
-on vdd. With no body effect the gain is 0.994 to 0.996. With the body on vss it is 0.77, with 0.82 % THD at
-0.45 V peak (tt, 1.6 V in).
+on vdd. With no body effect the gain is 0.994 to 0.996. With the body on vss the gain falls well below the 0.9
+that the peak-gain budget needs.
 
 The follower is W/L = 200/0.9, ten fingers of 20 um, with its drain in the five inner strips. At 10 uA it
 works in weak inversion, so its Vgs sits 0.05 to 0.11 V below Vt and leaves the most room below out for the

@@ -88,8 +88,8 @@ of the biquads' layouts (their extractions, C only) and of the budget (model).
 - Seen: stab bench, ss_hot and ff_hot, vtune 0.8 V: loop gains of 0.8 to 1.
 - Cause: at vds = 0.8 V the replica current reaches 40 uA and vg0 2.5 V; the PMOS sources, cascodes and the
   amplifiers' output stages run out of headroom on 3.0 V.
-- Fix: the Vtune range is 0.10 to 0.60 V (vds = vtune), which still reaches 112 kHz at ss_hot (119.7 kHz)
-  and 90 kHz at ff_cold (59 kHz at the low end).
+- Fix: the Vtune range is 0.10 to 0.60 V (vds = vtune), which still reaches 112 kHz at ss_hot and 90 kHz
+  at ff_cold (rows tune_high and tune_low).
 
 ## Rail-to-rail limit cycle after a fast supply ramp or an overload
 - Seen: startup bench, 10 us ramp, at tt, ss_cold and ff_cold (`signoff run`, stand-in follower): burst gain
@@ -116,9 +116,10 @@ of the biquads' layouts (their extractions, C only) and of the budget (model).
   PMOS source T4 had less drain-source voltage than its saturation voltage; its output resistance, and the
   integrator's A0 with it, fell by ten.
 - Fix: vbpc from a diode carrying a copy of the unit current (plus 2 uA from iref for start-up), sized so T4
-  keeps about twice T3's overdrive across it; T3 and T4 widened to 40 um, T2 to 40 um. A0 is 800 to 3600 over
-  the Vtune range at tt, ss_hot and ff_cold (`signoff sim signoff/livq.toml blk_int --corner X`); the tuned
-  peak gain now spans -1.04 dB (ss_hot) to +1.02 dB (ff_cold).
+  keeps about three times T3's saturation voltage across it (0.33 V against 0.11 V at tt in a later
+  operating point, see doc/design_notes.md); T3 and T4 widened to 40 um, T2 to 40 um. A0 is 800 to 3600 over
+  the Vtune range at tt, ss_hot and ff_cold (`signoff sim signoff/livq.toml blk_int --corner X`), and the
+  peak_gain row was met at every corner.
 
 ## Bench measurements (ngspice control language)
 - `>` in a `let` is an output redirection: comparisons use gt, ge, lt, le, eq.
