@@ -43,7 +43,7 @@ crossings:
 	$(SIGNOFF) sim signoff/extra/crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	  --out build/crossings
 
-RECORDS := f0_vtune noise_density mismatch thd_level im3_level model_speed
+RECORDS := f0_vtune noise_density mismatch thd_level im3_level model_speed thd_mismatch im3_mechanism
 
 mismatch: record-mismatch
 

@@ -164,18 +164,78 @@ def test_harm_missing_source_node_fails(tmp_path):
         num(fig, "h1_src")
 
 
+def test_harm_window_end_sample_weighs_once(tmp_path):
+    # a cosine peaks at the window's ends, so a doubled end sample moves THD by about 4 %
+    fig, _ = run_deck("harm_windows.sp", tmp_path)
+    for k in range(1, 13):
+        assert abs(num(fig, f"thd_pct_{k}") - 1.000) < 0.002, f"window {k}"
+
+
+def test_harm_inner_nets_in_list_order(tmp_path):
+    fig, _ = run_deck("harm_known.sp", tmp_path)
+    assert abs(num(fig, "thd_net_1") - 2.000) < 0.01
+    assert abs(num(fig, "thd_net_2") - 0.500) < 0.005
+    assert abs(num(fig, "thd_pct") - 1.000) < 0.01
+
+
+def test_harm_inner_nets_swapped_swap_their_thd(tmp_path):
+    fig, _ = run_deck("harm_known.sp", tmp_path, edits=[("set hm_nets = ( n2 n3 )", "set hm_nets = ( n3 n2 )")])
+    assert abs(num(fig, "thd_net_1") - 0.500) < 0.005
+    assert abs(num(fig, "thd_net_2") - 2.000) < 0.01
+
+
+@pytest.mark.parametrize("nets", ["( n2 n9 )", "( n9 n2 n3 )"])
+def test_harm_missing_inner_net_gives_no_list(tmp_path, nets):
+    fig, _ = run_deck("harm_known.sp", tmp_path, edits=[("set hm_nets = ( n2 n3 )", f"set hm_nets = {nets}")])
+    assert "thd_net_1" not in fig and "thd_net_2" not in fig
+    assert abs(num(fig, "thd_pct") - 1.000) < 0.01
+
+
+def test_harm_dead_output_gives_no_thd_and_a_gain_that_fails(tmp_path):
+    fig, _ = run_deck("harm_known.sp", tmp_path, edits=[
+        ("B1 out 0 V = 1.0 + 0.5*sin(2*pi*100e3*time)", "B1 out 0 V = 1.0 + 0*sin(2*pi*100e3*time)")])
+    with pytest.raises((AssertionError, ValueError)):
+        num(fig, "thd_pct")
+    # the working checks take a gain from the amplitudes, which must read far below -1.5 dB
+    assert 20 * math.log10(num(fig, "h1_out") / num(fig, "h1_src")) < -100
+
+
 # --- tone.inc ----------------------------------------------------------------------------------------------
 
-def test_tone_search_finds_the_known_1pct_level(tmp_path):
-    fig, _ = run_deck("tone_cubic.sp", tmp_path)
-    assert fig["tone_found"] == "1"
-    assert abs(num(fig, "out1pct_mv") / 583.18 - 1) < 0.005
+CUBIC_MV = 583.18   # out = x + 0.064433 x^3: 1 % THD at 0.8 V peak in, 0.824742 V peak out
+KNEE_MV = {"20": 381.600, "2000": 331.737}   # tone_knee.sp's knees (harmonics 2 to 9)
 
 
-def test_tone_search_from_above_finds_the_same_level(tmp_path):
-    fig, _ = run_deck("tone_cubic.sp", tmp_path, edits=[("set tone_amp = 0.6", "set tone_amp = 1.2")])
+def below_within_2pct(level_mv, true_mv):
+    """A search's level: at most 2 % below the true crossing, never above it (0.1 % for the THD's rounding)."""
+    return 0.98 * true_mv <= level_mv <= 1.001 * true_mv
+
+
+@pytest.mark.parametrize("start", ["0.6", "1.2"])
+def test_tone_search_brackets_the_cubic_level_from_below(tmp_path, start):
+    fig, out = run_deck("tone_cubic.sp", tmp_path, edits=[("set tone_amp = 0.6", f"set tone_amp = {start}")])
+    assert "Error" not in out
     assert fig["tone_found"] == "1"
-    assert abs(num(fig, "out1pct_mv") / 583.18 - 1) < 0.005
+    assert below_within_2pct(num(fig, "out1pct_mv"), CUBIC_MV), fig["out1pct_mv"]
+    assert num(fig, "thd_lo_pct") <= 1
+
+
+@pytest.mark.parametrize("knee", ["20", "2000"])
+@pytest.mark.parametrize("start", ["0.4", "0.9"])
+def test_tone_search_stays_below_a_sharp_knee(tmp_path, knee, start):
+    # THD 0.08 % at 0.4 V and several % at 0.6 V: a line through the two runs lands far off the crossing
+    fig, out = run_deck("tone_knee.sp", tmp_path, edits=[("set tone_amp = 0.4", f"set tone_amp = {start}"),
+                                                         (".param knee = 20", f".param knee = {knee}")])
+    assert "Error" not in out
+    assert fig["tone_found"] == "1"
+    assert below_within_2pct(num(fig, "out1pct_mv"), KNEE_MV[knee]), fig["out1pct_mv"]
+
+
+def test_tone_search_past_its_run_count_prints_nothing(tmp_path):
+    fig, out = run_deck("tone_knee.sp", tmp_path, edits=[("set tone_amp = 0.4", "set tone_amp = 0.004")])
+    assert fig["tone_found"] == "0"
+    assert "out1pct_mv" not in fig
+    assert "not bracketed within 2 % in 12 runs" in out
 
 
 def test_tone_linear_output_never_brackets(tmp_path):
@@ -185,12 +245,92 @@ def test_tone_linear_output_never_brackets(tmp_path):
     assert "not bracketed" in out
 
 
+def test_tone_missing_output_prints_nothing(tmp_path):
+    fig, out = run_deck("tone_cubic.sp", tmp_path, edits=[("B1 out 0 V", "B1 outx 0 V"), ("R1 out 0 1k", "R1 outx 0 1k")])
+    assert fig["tone_found"] == "0"
+    assert "out1pct_mv" not in fig and "thd_net_1" not in fig
+    assert "measured no THD" in out
+
+
+def cubic_thd_pct(c, amp):
+    """THD of x + c x^3 for a tone of amp V peak: H3 = c A^3/4 over H1 = A + 3 c A^3/4."""
+    return 100 * (c * amp ** 3 / 4) / (amp + 3 * c * amp ** 3 / 4)
+
+
+def test_tone_inner_nets_from_the_reported_run(tmp_path):
+    fig, _ = run_deck("tone_cubic.sp", tmp_path)
+    amp = num(fig, "amp_lo")
+    # dbl carries twice the cubic, half is the output halved
+    assert abs(num(fig, "thd_net_1") / cubic_thd_pct(0.128866, amp) - 1) < 0.005
+    assert abs(num(fig, "thd_net_2") / num(fig, "thd_lo_pct") - 1) < 1e-3
+
+
+def test_tone_inner_nets_swapped_swap_their_thd(tmp_path):
+    fig, _ = run_deck("tone_cubic.sp", tmp_path, edits=[("set tone_nets = ( dbl half )", "set tone_nets = ( half dbl )")])
+    amp = num(fig, "amp_lo")
+    assert abs(num(fig, "thd_net_1") / num(fig, "thd_lo_pct") - 1) < 1e-3
+    assert abs(num(fig, "thd_net_2") / cubic_thd_pct(0.128866, amp) - 1) < 0.005
+
+
+def test_tone_missing_inner_net_prints_no_inner_thd(tmp_path):
+    fig, _ = run_deck("tone_cubic.sp", tmp_path, edits=[("set tone_nets = ( dbl half )", "set tone_nets = ( dbl halfx )")])
+    assert "thd_net_1" not in fig and "thd_net_2" not in fig
+    assert below_within_2pct(num(fig, "out1pct_mv"), CUBIC_MV)
+
+
 def test_tone_single_run_gain(tmp_path):
     fig, _ = run_deck("tone_cubic.sp", tmp_path, edits=[("set tone_search = 1", "set tone_search = 0"),
                                                          ("set tone_amp = 0.6", "set tone_amp = 0.141421")])
+    assert fig["tone_found"] == "1"
     gain_db = 20 * math.log10(num(fig, "h1_out") / num(fig, "h1_src"))
     # 1 + 3*c*A^2/4 = 1.000966 at A = 0.141421 V: 0.0084 dB
     assert abs(gain_db - 0.0084) < 0.002
+
+
+# --- level.inc (the gain_at_level bench) -------------------------------------------------------------------
+
+@pytest.mark.parametrize("gain, db", [("0.5", -6.0206), ("2", 6.0206)])
+def test_level_known_gain_at_300_mv(tmp_path, gain, db):
+    fig, out = run_deck("level_ideal.sp", tmp_path, edits=[("V = 1.65 + 0.5*(v(src)-1.65)", f"V = 1.65 + {gain}*(v(src)-1.65)")])
+    assert "Error" not in out
+    assert fig["level_found"] == "1"
+    assert abs(num(fig, "gain_db") - db) < 0.005
+    assert abs(num(fig, "out_mv") / 300 - 1) <= 0.02
+
+
+def test_level_first_run_within_tolerance_needs_no_second(tmp_path):
+    fig, _ = run_deck("level_ideal.sp", tmp_path, edits=[("V = 1.65 + 0.5*(v(src)-1.65)", "V = 1.65 + 1.01*(v(src)-1.65)")])
+    assert num(fig, "runs") == 1
+    assert abs(num(fig, "gain_db") - 0.0864) < 0.005
+
+
+def test_level_gain_rising_with_level_needs_more_runs(tmp_path):
+    # out = x + 0.9 x^3: 300 mV rms (0.424264 V peak) needs 0.3857 V peak in, where the gain is 1 + 0.675 A^2
+    fig, out = run_deck("level_ideal.sp", tmp_path, edits=[
+        ("V = 1.65 + 0.5*(v(src)-1.65)", "V = 1.65 + (v(src)-1.65) + 0.9*(v(src)-1.65)*(v(src)-1.65)*(v(src)-1.65)")])
+    assert "Error" not in out
+    assert fig["level_found"] == "1"
+    assert num(fig, "runs") > 2
+    assert abs(num(fig, "out_mv") / 300 - 1) <= 0.02
+    amp = num(fig, "amp")
+    assert abs(num(fig, "gain_db") - 20 * math.log10(1 + 0.675 * amp ** 2)) < 0.01
+
+
+def test_level_dead_output_prints_nothing(tmp_path):
+    fig, out = run_deck("level_ideal.sp", tmp_path, edits=[("V = 1.65 + 0.5*(v(src)-1.65)", "V = 1.65 + 0*(v(src)-1.65)")])
+    assert fig["level_found"] == "0"
+    assert "gain_db" not in fig and "out_mv" not in fig
+    assert "no output" in out
+
+
+def test_level_out_of_reach_prints_nothing_after_its_runs(tmp_path):
+    # a limiter at 0.2 V peak: the output never reaches 300 mV rms
+    fig, out = run_deck("level_ideal.sp", tmp_path, edits=[("V = 1.65 + 0.5*(v(src)-1.65)", "V = 1.65 + 0.2*tanh(5*(v(src)-1.65))")])
+    assert fig["level_found"] == "0"
+    assert num(fig, "runs") == 8
+    assert "gain_db" not in fig
+    assert "not within the tolerance" in out
+    assert "Error" not in out
 
 
 # --- loopgain.inc -------------------------------------------------------------------------------------------

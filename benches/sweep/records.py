@@ -279,6 +279,107 @@ def record_speed():
     write_record("model_speed", "Model speed against ngspice", [cmd, tcmd], body, failures)
 
 
+# --- 1 % THD level with mismatch at ss_hot and ff_cold (transistors) -----------------------------------------
+
+THD_MISMATCH_CORNERS = ["ss_hot", "ff_cold"]
+THD_SAMPLES = 10
+THD_MIN_MV = 300
+THD_NETS = [("thd_vi_a_pct", "A's vi"), ("thd_vi_b_pct", "B's vi"), ("thd_va_pct", "va"), ("thd_vb_pct", "vb")]
+
+
+def simulated(run_dir):
+    """What a run simulated, from its cells: biquad A extracted or everything as schematic."""
+    cells = run_dir / "cells.spice"
+    if not cells.is_file():
+        return None
+    return "schematic, biquad A extracted" if "livq_bqa, extracted by Magic" in cells.read_text() else "schematic"
+
+
+def thd_sample_rows(corner, samples, least_mv=THD_MIN_MV):
+    """Table rows and misses for one corner's samples, a dict of sample number to figures in sample order."""
+    rows, misses = [], []
+    for n in sorted(samples):
+        figs = samples[n]
+        if "out_mv" not in figs:
+            misses.append(f"{corner} sample {n}: no 1 % THD level was printed")
+            continue
+        cells = [f"{figs[k]:.2f}" if k in figs else "-" for k, _ in THD_NETS]
+        rows.append(f"| {corner} | {n} | {figs['out_mv']:.1f} | " + " | ".join(cells) + " |")
+        if figs["out_mv"] < least_mv:
+            misses.append(f"{corner} sample {n}: {figs['out_mv']:.1f} mV, below the {least_mv} mV of row out_1pct_thd")
+    return rows, misses
+
+
+def record_thd_mismatch():
+    commands, failures, sources = [], [], set()
+    rows = []
+    for corner in THD_MISMATCH_CORNERS:
+        out = f"build/records/thd_mismatch/{corner}"
+        cmd, rc, text = signoff_sim("signoff/livq.toml", "thd", [corner], out,
+                                    ["--samples", str(THD_SAMPLES), "-j", "2"])
+        commands.append(cmd)
+        if rc != 0:
+            failures.append(f"{corner}: signoff sim exited with status {rc}")
+        samples = {}
+        for n in range(1, THD_SAMPLES + 1):
+            run_dir = ROOT / out / "spec" / "thd" / f"{corner}_sample_{n}"
+            samples[n] = figures(run_dir / "run.log")
+            sources.add(simulated(run_dir))
+        corner_rows, misses = thd_sample_rows(corner, samples)
+        rows += corner_rows
+        failures += misses
+    if sources == {"schematic, biquad A extracted"}:
+        source = "schematic, biquad A extracted (C only)"
+    else:
+        source = "not all samples had biquad A extracted"
+        failures.append("a sample ran without biquad A's extraction, or left no cells")
+    body = [f"The thd bench at ss_hot and ff_cold, {THD_SAMPLES} fixed-seed mismatch samples at each corner, each",
+            f"tuned to 100 kHz; {source}. The bench brackets the 1 % THD drive within 2 % in drive and",
+            "output level and prints the largest run measured at or below 1 %, with the THD at each biquad's",
+            f"inverter output and output in that run. Row out_1pct_thd asks for at least {THD_MIN_MV} mV at every",
+            "sample; each miss is listed under Failures.", "",
+            "| corner | sample | output at 1 % THD (mV rms) | THD A's vi (%) | THD B's vi (%) | THD va (%) | THD vb (%) |",
+            "|---|---|---|---|---|---|---|", *rows]
+    write_record("thd_mismatch", "1 % THD level with mismatch", commands, body, failures)
+
+
+# --- two-tone products inside the biquads (transistors) --------------------------------------------------------
+
+IM3_NODES = [("a_v2", "A", "v2"), ("a_vi", "A", "vi (inverter output)"), ("a_out", "A", "va (output)"),
+             ("b_v2", "B", "v2"), ("b_vi", "B", "vi (inverter output)"), ("b_out", "B", "vb (output)"),
+             ("out", "filter", "out (follower output)")]
+
+
+def record_im3_mechanism():
+    out = "build/records/im3_mechanism"
+    cmd, rc, text = signoff_sim(SWEEPS, "im3_nodes", ["tt"], out, ["-j", "1"])
+    failures = [] if rc == 0 else [f"signoff sim exited with status {rc}"]
+    run_dir = ROOT / out / "spec" / "im3_nodes" / "tt"
+    figs = figures(run_dir / "run.log")
+    source = simulated(run_dir) or "no cells were left"
+    body = ["Two tones at 98.5 and 101.5 kHz, 150 mV rms each at the source, through the filter tuned to 100 kHz at",
+            f"tt; {source} (C only). Each product (95.5 and 104.5 kHz) is given against its neighbouring tone at",
+            "the same net, from a Hann window over 1 ms after 500 us of settling.", "",
+            "| block | net | lower product (dBc) | upper product (dBc) |", "|---|---|---|---|"]
+    for key, block, net in IM3_NODES:
+        lo, hi = figs.get(f"im3_lo_{key}"), figs.get(f"im3_hi_{key}")
+        if lo is None or hi is None:
+            failures.append(f"{block} {net}: no products were printed")
+            continue
+        body.append(f"| {block} | {net} | {lo:.2f} | {hi:.2f} |")
+    body += ["", "A's share is its product at va carried to the output by the small-signal gain of B and the follower",
+             "(va to out, an AC run at the same tuning), as a phasor, against the product at the output, and B's",
+             "share is what is left of the output's phasor against the same total, so the two need not add to",
+             "100 %.", "", "| product | gain va to out (dB) | A's share (%) | B's share (%) |", "|---|---|---|---|"]
+    for side, label in (("lo", "95.5 kHz"), ("hi", "104.5 kHz")):
+        keys = [f"gain_b_{side}_db", f"share_a_{side}_pct", f"share_b_{side}_pct"]
+        if not all(k in figs for k in keys):
+            failures.append(f"{label}: no share was printed")
+            continue
+        body.append(f"| {label} | {figs[keys[0]]:.2f} | {figs[keys[1]]:.1f} | {figs[keys[2]]:.1f} |")
+    write_record("im3_mechanism", "Two-tone products inside the biquads", [cmd], body, failures)
+
+
 RECORD_MAKERS = {
     "f0_vtune": record_f0_vtune,
     "noise_density": record_noise_density,
@@ -286,6 +387,8 @@ RECORD_MAKERS = {
     "thd_level": record_thd_level,
     "im3_level": record_im3_level,
     "model_speed": record_speed,
+    "thd_mismatch": record_thd_mismatch,
+    "im3_mechanism": record_im3_mechanism,
 }
 
 

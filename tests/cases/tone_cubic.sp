@@ -6,6 +6,10 @@ Vsig src 0 dc 1.65 ac 1 sin(1.65 0.6 100k)
 B1 out 0 V = 1.65 + (v(src)-1.65) + 0.064433*(v(src)-1.65)*(v(src)-1.65)*(v(src)-1.65)
 R1 out 0 1k
 
+* inner nets, twice the cubic and half the output
+B2 dbl 0 V = 1.65 + (v(src)-1.65) + 0.128866*(v(src)-1.65)*(v(src)-1.65)*(v(src)-1.65)
+B3 half 0 V = 1.65 + 0.5*(v(out)-1.65)
+
 * search from 0.6 V peak
 .control
 set num_threads=1
@@ -14,12 +18,20 @@ set tone_f0 = 100e3
 set tone_amp = 0.6
 set tone_dc = 1.65
 set tone_search = 1
+set tone_nets = ( dbl half )
 .endc
 .include benches/tone.inc
 .control
 echo "tone_found = $tone_found"
 if $tone_found = 1
   echo "out1pct_mv = $out1pct_mv"
+  echo "amp_lo = $&th_alo"
+  echo "thd_lo_pct = $&th_tlo"
+  echo "runs = $&th_n"
+  if $?tone_nets_thd
+    echo "thd_net_1 = $tone_nets_thd[1]"
+    echo "thd_net_2 = $tone_nets_thd[2]"
+  end
 end
 echo "thd_pct = $thd_pct"
 echo "h1_out = $h1_out"

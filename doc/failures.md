@@ -128,6 +128,32 @@ of biquad A's layout (its extraction, C only) and of the budget (model).
   known-answer test (tests/cases/tone_cubic.sp, started from above) found it. A run within 1% of the target
   now ends the search with that run's output.
 
+## Benches at the rated level
+- The thd bench's 1 % level at ff_cold, 328.86 mV in the table of `signoff run signoff/livq.toml`, was
+  interpolated between runs at 0.085 % and 1.13 % THD after the search's six-run cap, across the knee where
+  the output saturates. Cause: the search ended on its run count or on two THDs within 20 % of each other,
+  then interpolated the output. Fix: benches/tone.inc brackets the 1 % drive within 2 % in drive and in
+  output level and prints the largest run measured at or below 1 %, or nothing after 12 runs.
+- The first bracketing search aimed each run just past the interpolated crossing and bisected after two
+  runs on one side. At ff_cold THD rises from 0.08 % at 0.27 V peak in to 0.91 % at 0.33 V but only to
+  1.45 % at 0.40 V, so each interpolation landed high, and 10 runs left the bracket at 2.1 % with no figure
+  (`signoff sim signoff/livq.toml thd --corner ff_cold`, schematic with biquad A extracted). Fix: each run
+  lies in the bracket's middle half, and a bracket within 4 % is halved. The known-answer curves and a curve
+  through the ff_cold runs then close in at most 9 runs (a Python check of the search, not kept).
+- benches/harm.inc counted a window's end sample as well as its first whenever the end fell on the time
+  grid, so a 1 % cosine read 0.973 to 1.039 % THD depending on the window. Fix: the end sample is left out,
+  and tests/cases/harm_windows.sp checks twelve windows.
+- gain_at_level's one corrective run, scaled from the first run's gain, missed 300 mV rms by more than 2 %
+  at tt (261.6 mV, the gain falling from 1.24 at 0.424 V peak in to 1.08 at 0.343 V) and at ff_cold (the
+  output fell from 347 to 339 mV while the drive fell 14 %). Cause: the gain rises with level at tt and
+  the output saturates at ff_cold. Fix: benches/level.inc steps along the log-log slope of the runs either
+  side of the level, at most a factor of 2 a step, in at most 8 runs (6 at ff_cold).
+- The first two-tone window was rectangular over 1 ms. A second harmonic near 197 kHz lies half a bin off
+  that window's grid, and in the known-answer case a 3.3 % one moved a product 60 dB down to -60.57 dBc.
+  Fix: a Hann window over the same 1 ms.
+- ngspice's control language has no sgn() (B sources do), and `$list[$&index]` reads nothing when the
+  index vector's name holds an underscore. Fix: explicit comparisons, and the index vector is named netno.
+
 ## livq_buf: 0.1 % THD at 0.45 V peak is out of reach at a 1.2 V input level
 
 The follower was to take its input anywhere from 1.2 to 2.1 V DC. At 1.2 V with a 0.45 V peak tone the input
