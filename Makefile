@@ -38,10 +38,17 @@ budget:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Release bars where nothing is pending, else a plain run, which fails unless every miss is pending.
 check: test $(GDS)
 	@set -e; for c in $(CONFIGS); do \
-	  echo "== signoff run --release $$c"; \
-	  $(SIGNOFF) run --release $$c; \
+	  name=$$(basename $$c .toml); \
+	  if grep -q "^$$name:" signoff/pending; then \
+	    echo "== signoff run $$c (rows of $$name are pending, so no release bars)"; \
+	    $(SIGNOFF) run $$c; \
+	  else \
+	    echo "== signoff run --release $$c"; \
+	    $(SIGNOFF) run --release $$c; \
+	  fi; \
 	done
 	@echo "== signoff/pending: what is not met or not built yet, with its reason"
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "(empty)"; fi

@@ -1,12 +1,14 @@
 Design review table
 ===================
 
-livq was reviewed three times. The architecture was reviewed before any circuit was drawn (D1 to D10), the
-cells after their first cut (case 1), and the first release on the schematic at five corners and six
-crossings (R1 to R4). Each row below gives the failing case, its severity, the fix or the reason for none, and
+livq was reviewed four times. The architecture was reviewed before any circuit was drawn (D1 to D10), the
+cells after their first cut (case 1), the first release on the schematic at five corners and six crossings
+(R1 to R4), and the release with biquad A extracted under supply ripple, loops opened in place and signals at
+the rated level (R5 to R12). Each row below gives the failing case, its severity, the fix or the reason for none, and
 the test, row or run that covers it. You find the rows in ``signoff/livq.toml`` (the locked limits and the
-project's own rows) and in ``signoff/bqa.toml``. "Run" figures come from ``signoff run signoff/livq.toml`` on
-this tree, with biquad A extracted (C only) and the rest as schematic. "Model" figures in this table come from
+project's own rows), ``signoff/bqa.toml`` and ``signoff/bqb.toml``. "Run" figures of R5 to R12 come from
+``signoff run signoff/livq.toml`` on this tree, with both biquads extracted (C only) and the rest as
+schematic; those of the earlier rows are from the runs of their own release. "Model" figures in this table come from
 the Python budget, ``python3 -m budget``, not from the real-number model in ``model/``.
 
 .. list-table::
@@ -110,3 +112,54 @@ the Python budget, ``python3 -m budget``, not from the real-number model in ``mo
      - Bench ``overload``, and the bleed's note corrected (0.44 to 0.96 uA, 0.56 to 0.82 V peak on v1). No
        corner latched, so no cell changed.
      - Row overload_recovery at five corners (126 to 434 us, run).
+   * - R5
+     - Supply ripple reaches the output amplified, +20.5 dB at tt and +25.4 dB at ff_cold, and a 10 us
+       power-up pumps vds to 1.9 V.
+     - High
+     - Amplifier pairs in n-wells on vnw, vdd filtered by 1.5 MOhm and 20 pF. The biquads' amplifiers take
+       the replica's held drain xr as reference, and the replica's amplifier is a small pair with 20 pF on
+       its output.
+     - Bench ``psrr`` (vdd and vtune to the output, 1 kHz to 1 MHz), rows supply_rejection (-21.3 to -44.1 dB,
+       run) and startup_vds_overshoot (at most 11.7 mV, run).
+   * - R6
+     - int2's regulating loop has 44.0 deg at ff_hot inside the extracted biquad A, against 52.2 deg in the
+       stab jig.
+     - High
+     - The stab bench opens every loop inside the sign-off netlist, both biquads extracted with their
+       dummies as drawn. The dummies' gates sit on vdd (off). 20 pF on xr and on gr.
+     - Row loop_stability from ``benches/stab.py`` (49.3 deg at ff_hot, int2 of biquad B, run) and
+       ``tests/test_stab.py``.
+   * - R7
+     - The 100 kHz gain rises with level, +2.6 dB absolute at ff_cold below the 1 % THD level.
+     - Medium
+     - Three attempts in ``doc/failures.md`` (Cq's MOS part as MIM, vg0 raised 0.1 and 0.14 V). None meets
+       the row without losing out_1pct_thd at ss_hot, so the cells are as built and the row is pending.
+     - Row gain_at_level (pending, with its figure), and the thd bench's THD at each biquad's nodes.
+   * - R8
+     - IM3 at 150 mV rms per tone is -22 dBc at tt, and biquad B makes most of it.
+     - Medium
+     - None in this generation. Half the swing per device and a higher idle gate level are the second
+       generation's.
+     - Record ``doc/records/im3_mechanism.md`` from ``benches/sweep/im3_nodes.sp``, and the stretch row im3.
+   * - R9
+     - The 1 % THD level is interpolated across a knee, and mismatch samples at ss_hot fall to 296 mV.
+     - Medium
+     - The thd bench brackets the level to 2 % and prints the last run at or below 1 %.
+     - Known-answer cases ``tests/cases/tone_knee.sp`` and ``tone_cubic.sp``, row out_1pct_thd, and the
+       ten-sample record ``doc/records/thd_mismatch.md``.
+   * - R10
+     - The datasheet claimed every mismatch sample met the peak-gain row, and IM3 below -50 dBc at 25 mV.
+     - Low
+     - Both sentences rewritten from the records (+1.80 dB at ff_cold, -49.66 dBc at ff_cold).
+     - ``doc/datasheet.md``, section Mismatch and section Dynamic range and linearity.
+   * - R11
+     - ``make`` stops on a clean clone, and runs on a silent default kit without PDK_ROOT.
+     - Medium
+     - The GDS files are targets of their own. The Makefile stops with one line when PDK_ROOT or
+       PYTHON_EXE is missing or wrong.
+     - ``make`` then ``make check`` on a clean clone with an empty HOME (``.ci/run``).
+   * - R12
+     - Seven figures of the notes disagree with their runs, and one strict xfail hides four assertions.
+     - Low
+     - Each figure names its run or goes. The swing-window test is six tests, two of them listed misses.
+     - ``doc/design_notes.md``, ``doc/failures.md`` and ``tests/test_budget.py``.

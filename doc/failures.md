@@ -317,5 +317,30 @@ distortion at ff_cold is an open point of the thd row.
 - Fix: every pair sits in an n-well on vnw, vdd filtered by 1.5 MOhm and 20 pF in livq_bias, so the body effect
   and the headroom stay as before while x sees no ripple. The biquads' amplifiers take the replica's held
   drain xr (20 pF) as their reference instead of the filtered vds, so their gates no longer pump vds at
-  power-up, and the replica's own amplifier is a small livq_ampv with 20 pF on gr. Schematic, tt: -19.3 dB
-  at the centre, vds 10 mV above its final level at a 10 us ramp (was 1.43 V).
+  power-up, and the replica's own amplifier is a small livq_ampv with 20 pF on gr. With both biquads
+  extracted (`signoff run signoff/livq.toml --only spec`): -21.3 dB (ff_hot) to -44.1 dB (ss_cold) at the
+  centre, and vds at most 11.7 mV above its final level after either ramp (was 1.83 V at tt).
+
+## Regulating loops opened in place
+- Seen: the stab bench, now opening each loop inside the sign-off netlist: with every biquad amplifier's
+  gate on xr, the replica loop had 8 deg at tt, and int2's loop 41.8 deg at ff_hot (schematic runs).
+- Cause: xr carries about 35 pF of gates, which put the replica loop's second pole near its crossover. At
+  high frequency xr was no longer a low-impedance reference for the integrators' amplifiers either, so
+  their own margins fell.
+- Attempt: a 30 kOhm zero in series with livq_amp's compensation capacitor gave 67 deg at ff_hot but left the
+  loop gain above 1 up to 50 MHz at ss_cold (-37 deg). Removed.
+- Fix: 20 pF on gr sets the replica loop's crossover near 100 kHz, and 20 pF on xr holds xr at high
+  frequency. Both biquads extracted: 49.3 deg (ff_hot) to 56.7 deg (ss_cold), int2 of biquad B the least.
+
+## Gain rises with level (three attempts, row gain_at_level pending)
+- Seen: `signoff sim signoff/livq.toml gain_at_level --corner ff_cold`: +2.33 dB with 300 mV rms at the
+  output, both biquads extracted, against +0.41 dB small-signal. The output level jumps from 0.32 to 0.44 V
+  peak for a source step from 0.28 to 0.33 V peak while the THD stays under 0.6 %.
+- Attempt 1, Cq's four MOS units replaced by 0.68 pF of MIM in both biquads (schematic, ff_cold): +3.45 dB
+  at level against +1.24 dB small-signal, a larger rise (2.21 dB against 1.87 dB in the same runs).
+- Attempt 2, vg0 raised about 0.1 V (MD of livq_bias L = 18 um for 12 um, schematic, ff_cold): +1.50 dB.
+- Attempt 3, vg0 raised about 0.14 V (MD L = 20 um): +1.42 dB at ff_cold, but the 1% THD level at ss_hot
+  fell to 219 mV (row out_1pct_thd, 300 mV), because the PMOS cascode leaves saturation on positive peaks.
+- Left as built (MD L = 12 um): the row stays in `signoff/pending` with its figure. The wider window needs
+  more upper headroom at ss_hot than a 3.0 V supply leaves, which is the second generation's swing per
+  device.
