@@ -1,13 +1,15 @@
 Design review table
 ===================
 
-livq was reviewed three times. The architecture was reviewed before any circuit was drawn (D1 to D10), the
+livq was reviewed four times. The architecture was reviewed before any circuit was drawn (D1 to D10), the
 cells after their first cut (case 1), and the first release on the schematic at five corners and six
-crossings (R1 to R4). Each row below gives the failing case, its severity, the fix or the reason for none, and
+crossings (R1 to R4). The release with biquad A extracted was reviewed once more, and R7 to R9 come from
+that review. Each row below gives the failing case, its severity, the fix or the reason for none, and
 the test, row or run that covers it. You find the rows in ``signoff/livq.toml`` (the locked limits and the
 project's own rows) and in ``signoff/bqa.toml``. "Run" figures come from ``signoff run signoff/livq.toml`` on
 this tree, with biquad A extracted (C only) and the rest as schematic. "Model" figures in this table come from
-the Python budget, ``python3 -m budget``, not from the real-number model in ``model/``.
+the Python budget, ``python3 -m budget``, not from the real-number model in ``model/``. The run figures of R7
+to R9 come from ``signoff sim`` of their single benches on the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -110,3 +112,32 @@ the Python budget, ``python3 -m budget``, not from the real-number model in ``mo
      - Bench ``overload``, and the bleed's note corrected (0.44 to 0.96 uA, 0.56 to 0.82 V peak on v1). No
        corner latched, so no cell changed.
      - Row overload_recovery at five corners (126 to 434 us, run).
+   * - R7
+     - The 100 kHz gain rises with level below the 1 % THD level, to +2.6 dB at ff_cold, and B's inverter
+       output carries 4.7 % THD where the output shows 1 %. No row measured the gain at level.
+     - High
+     - Open in the cells. Row gain_at_level holds the gain with 300 mV rms at the output to 0 +- 1.5 dB at
+       every corner, and stands in ``signoff/pending`` while it misses at ff_cold and ss_cold.
+     - Row gain_at_level (+0.96 dB at tt, +2.23 at ss_cold, +0.12 at ss_hot, +2.77 at ff_cold, +0.26 at
+       ff_hot, run) with the tests of ``benches/level.inc``
+       (gains of 0.5 and 2, a dead output), and the thd bench's THD at each biquad's vi, va and vb at the
+       1 % level (B's vi 4.38 % at tt and 4.02 % at ff_cold, run).
+   * - R8
+     - IM3 at 150 mV rms per tone is -22 dBc at tt, and no committed run split it between the biquads.
+     - Medium
+     - No cell change in this generation. ``benches/sweep/im3_nodes.sp`` reads the products at each
+       biquad's nets and carries A's to the output through B's small-signal gain.
+     - Record Two-tone products inside the biquads (``make record-im3_mechanism``). B makes 79 and 88 % of
+       the output's products at 95.5 and 104.5 kHz, and A's carried products 36 and 13 % (run). Tests of
+       ``im3_nodes.inc`` on known phasors.
+   * - R9
+     - The 1 % THD level was never run with mismatch, and ff_cold's 328.9 mV was interpolated across a
+       knee after six runs.
+     - High
+     - The thd bench brackets the 1 % drive within 2 % in drive and output level and prints the largest run
+       measured at or below 1 %, or nothing after 12 runs (tt 469.6, ss_hot 525.9, ff_cold 329.1 mV, run).
+       The upper headroom at ss_hot is open in the cells. Over 10 samples every run from 270 to 570 mV reads
+       0.69 to 1.27 % THD, so the level lands near 300 mV or above 500 mV, and sample 6 gives 285.1 mV.
+     - Tests of ``benches/tone.inc`` (a cubic, two sharp knees, a missing output, the run count) and of
+       ``harm.inc``'s window, and the record 1 % THD level with mismatch (``make record-thd_mismatch``,
+       ss_hot 285.1 to 567.0 mV, ff_cold 313.4 to 350.7 mV).

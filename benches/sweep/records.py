@@ -334,10 +334,11 @@ def record_thd_mismatch():
         source = "not all samples had biquad A extracted"
         failures.append("a sample ran without biquad A's extraction, or left no cells")
     body = [f"The thd bench at ss_hot and ff_cold, {THD_SAMPLES} fixed-seed mismatch samples at each corner, each",
-            f"tuned to 100 kHz; {source}. The bench brackets the 1 % THD drive within 2 % in drive and",
-            "output level and prints the largest run measured at or below 1 %, with the THD at each biquad's",
-            f"inverter output and output in that run. Row out_1pct_thd asks for at least {THD_MIN_MV} mV at every",
-            "sample; each miss is listed under Failures.", "",
+            f"tuned to 100 kHz, {source}.",
+            "The bench brackets the 1 % THD drive within 2 % in drive and output level and prints the largest",
+            "run measured at or below 1 %, with the THD at each biquad's inverter output and output in that run.",
+            f"Row out_1pct_thd asks for at least {THD_MIN_MV} mV at every sample, and each miss is listed under",
+            "Failures.", "",
             "| corner | sample | output at 1 % THD (mV rms) | THD A's vi (%) | THD B's vi (%) | THD va (%) | THD vb (%) |",
             "|---|---|---|---|---|---|---|", *rows]
     write_record("thd_mismatch", "1 % THD level with mismatch", commands, body, failures)
@@ -358,8 +359,8 @@ def record_im3_mechanism():
     figs = figures(run_dir / "run.log")
     source = simulated(run_dir) or "no cells were left"
     body = ["Two tones at 98.5 and 101.5 kHz, 150 mV rms each at the source, through the filter tuned to 100 kHz at",
-            f"tt; {source} (C only). Each product (95.5 and 104.5 kHz) is given against its neighbouring tone at",
-            "the same net, from a Hann window over 1 ms after 500 us of settling.", "",
+            f"tt, {source} (C only). Each product (95.5 and 104.5 kHz) is given against its neighbouring",
+            "tone at the same net, from a Hann window over 1 ms after 500 us of settling.", "",
             "| block | net | lower product (dBc) | upper product (dBc) |", "|---|---|---|---|"]
     for key, block, net in IM3_NODES:
         lo, hi = figs.get(f"im3_lo_{key}"), figs.get(f"im3_hi_{key}")

@@ -37,7 +37,8 @@ its extracted layout (C only) and the rest of the filter is the schematic (trans
 junction areas and estimated wire loads); "model" rows come from the real-number model in `model/`, built from
 the block benches at the same corner and compared with those transistors. Empty cells are corners that a row
 does not hold. The datasheet, `doc/datasheet.md`, explains each figure, and the long sweeps (THD and IM3
-against level, f0 against vtune, noise density, 100 mismatch samples, the model's speed) are recorded in
+against level, f0 against vtune, noise density, 100 mismatch samples, the model's speed, the 1% THD level
+over 10 mismatch samples at ss_hot and ff_cold, and the two-tone products inside the biquads) are recorded in
 `doc/records/`.
 
 <!-- rows: begin -->
@@ -80,7 +81,10 @@ Biquad A alone, from `signoff run signoff/bqa.toml` (build/signoff/bqa). Verdict
 ![tuned response at the five corners](doc/response.png)
 
 The stretch rows dynamic_range and im3 are missed (in-band intermodulation of two tones; see the datasheet's
-Dynamic range and linearity). They are printed and gate nothing. Everything open is
+Dynamic range and linearity). They are printed and gate nothing. Row gain_at_level, the 100 kHz gain with
+300 mV rms at the output, misses at ff_cold and ss_cold, where the gain rises with level (+2.77 and
++2.23 dB from `signoff sim signoff/livq.toml gain_at_level`, schematic with biquad A extracted). Everything
+open is
 in `signoff/pending`, which CI prints.
 
 ## Use
@@ -100,8 +104,9 @@ in `signoff/pending`, which CI prints.
 45, Magic, netgen, a Python with the klayout module ($PYTHON_EXE) and the SKY130 kit under $PDK_ROOT. The last
 line that `signoff run` prints is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
 that failed stands in `signoff/pending` with its reason. `signoff run signoff/bqa.toml` ends in SIGNOFF PASS
-(DRC, LVS, extraction, the drawn biquad's Q and the planted layout fault), and so does `signoff run
-signoff/livq.toml` (every row at every corner, the model's agreement, and both planted circuit faults).
+(DRC, LVS, extraction, the drawn biquad's Q and the planted layout fault). `signoff run signoff/livq.toml`
+(every row at every corner, the model's agreement, and both planted circuit faults) can end in SIGNOFF OPEN at
+best while row gain_at_level misses at ff_cold and ss_cold and stands in `signoff/pending`.
 
 ## Pins
 

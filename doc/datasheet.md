@@ -117,10 +117,25 @@ The IM3 is the filter's weak point. A harmonic of a 100 kHz tone falls where the
 so the THD row sees little of the distortion inside, but the third-order products of two in-band tones stay
 in band. At 150 mV rms per tone they reach -15 to -28 dBc, and they fall by about 12 dB for each halving of
 the tone level, as third-order products do. The transistors agree: a 3 ms two-tone transient at tt gives
--21.96 dBc against the model's -22.03 dBc (`doc/records/im3_level.md`). Of the blocks, the inverter has the
-lowest 1% gain-loss level (90 to 405 mV of input offset, blk_inv, against 165 to 277 mV for the integrators,
-blk_int), which points at it; no run has isolated its share. IM3 stays below -50 dBc at every corner only for
-tones of about 25 mV rms or less at the input, so keep strong adjacent signals below that level.
+-21.96 dBc against the model's -22.03 dBc (`doc/records/im3_level.md`). IM3 stays below -50 dBc at every
+corner only for tones of about 25 mV rms or less at the input, so keep strong adjacent signals below that
+level.
+
+Most of the product comes from biquad B. A 1.5 ms two-tone run at tt that reads the products at each
+biquad's nets (`signoff sim signoff/extra/sweeps.toml im3_nodes --corner tt`, schematic with biquad A
+extracted, in the record Two-tone products inside the biquads) finds A's products at -30.9 dBc (95.5 kHz)
+and -38.0 dBc (104.5 kHz) at its output. Carried through B, they make 36% and 13% of the output's products,
+and B's own make 79% and 88%. Within each biquad the products at v2, at the inverter output and at the
+output agree within 0.5 dB. The same run's upper product at the output, -21.99 dBc, agrees with the 3 ms
+run above.
+
+The gain rises with level. Row gain_at_level takes the 100 kHz gain with 300 mV rms at the output, the
+out_1pct_thd row's level. It reads +0.96 dB at tt, +2.23 dB at ss_cold, +0.12 dB at ss_hot, +2.77 dB at
+ff_cold and +0.26 dB at ff_hot (`signoff sim signoff/livq.toml gain_at_level`, schematic with biquad A
+extracted), against the peak_gain row's +0.40 and +0.49 dB at ss_cold and ff_cold for small signals. The
+cold corners miss the row's 1.5 dB. At the 1% THD level the thd bench also prints the THD at each biquad's inverter output and
+output. B's inverter output carries 4.38% at tt and 4.02% at ff_cold while B's output carries 1.00% and
+0.98% (`signoff sim signoff/livq.toml thd`, same netlists).
 
 ### Model against transistors
 
@@ -146,6 +161,12 @@ With 100 fixed-seed mismatch samples, each tuned to 100 kHz, the peak-gain sigma
 0.423 dB at ff_cold, where the tuned vds is least and the regulating amplifiers' offsets weigh most (limit
 0.5 dB). Every sample met the peak-gain and bandwidth rows (`doc/records/mismatch.md`). The CI rows hold 30
 samples at tt, ff_cold and ss_hot.
+
+The 1% THD level over 10 fixed-seed samples at each of ss_hot and ff_cold (`make record-thd_mismatch`,
+schematic with biquad A extracted, in the record 1 % THD level with mismatch) spans 313 to 351 mV at ff_cold
+and 285 to 567 mV at ss_hot. At ss_hot every run from 270 to 570 mV reads 0.69 to 1.27% THD, so the level
+lands either near 300 mV or above 500 mV, and one sample of ten (285.1 mV) misses the 300 mV of row
+out_1pct_thd, which CI runs without mismatch.
 
 ### Crossings
 
@@ -180,6 +201,10 @@ other values were not simulated.
 
 ## Known limits
 
+- At ss_hot one mismatch sample of ten reaches 1% THD at 285.1 mV rms, below the 300 mV of row
+  out_1pct_thd; see Mismatch.
+- The gain at 300 mV rms out is +2.77 dB at ff_cold and +2.23 dB at ss_cold (row gain_at_level, at most
+  1.5 dB), because the gain rises with level; see Dynamic range and linearity.
 - IM3 at 150 mV rms per tone is -15 to -28 dBc (stretch row im3, at most -50 dBc), and the dynamic range is
   54.5 to 61.2 dB (stretch row dynamic_range, at least 60 dB); see Dynamic range and linearity.
 - Only biquad A is drawn. Biquad B's schematic carries the wire loads of A's extraction.
