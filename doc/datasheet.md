@@ -117,11 +117,24 @@ The IM3 is the filter's weak point. A harmonic of a 100 kHz tone falls where the
 so the THD row sees little of the distortion inside, but the third-order products of two in-band tones stay
 in band. At 150 mV rms per tone they reach -15 to -28 dBc, and they fall by about 12 dB for each halving of
 the tone level, as third-order products do. The transistors agree: a 3 ms two-tone transient at tt gives
--21.96 dBc against the model's -22.03 dBc (`doc/records/im3_level.md`). Of the blocks, the inverter has the
-lowest 1% gain-loss level (90 to 405 mV of input offset, blk_inv, against 165 to 277 mV for the integrators,
-blk_int), which points at it; no run has isolated its share. At 25 mV rms per tone the model gives -49.66 dBc at ff_cold and
--51.3 to -61.6 dBc at the other corners (`doc/records/im3_level.md`), so IM3 stays below -50 dBc at every
-corner only for tones below 25 mV rms at the input. Keep strong adjacent signals below that level.
+-21.96 dBc against the model's -22.03 dBc (`doc/records/im3_level.md`). At 25 mV rms per tone the model
+gives -49.66 dBc at ff_cold and -51.3 to -61.6 dBc at the other corners (same record), so IM3 stays below
+-50 dBc at every corner only for tones below 25 mV rms at the input. Keep strong adjacent signals below that
+level. These records predate the quiet amplifier well and the second biquad's layout.
+
+Most of the product comes from biquad B. A 1.5 ms two-tone run at tt that reads the products at each
+biquad's nets (`signoff sim signoff/extra/sweeps.toml im3_nodes --corner tt`, schematic with biquad A
+extracted, before the quiet amplifier well, in the record Two-tone products inside the biquads) finds A's
+products at -30.9 dBc (95.5 kHz) and -38.0 dBc (104.5 kHz) at its output. Carried through B, they make 36%
+and 13% of the output's products, and B's own make 79% and 88%. Within each biquad the products at v2, at the
+inverter output and at the output agree within 0.5 dB.
+
+The gain rises with level. Row gain_at_level takes the 100 kHz gain with 300 mV rms at the output, the
+out_1pct_thd row's level. It reads +0.79 dB at tt, +1.87 dB at ss_cold, -0.05 dB at ss_hot, +2.33 dB at
+ff_cold and +0.21 dB at ff_hot (`signoff sim signoff/livq.toml gain_at_level`, both biquads extracted),
+against the peak_gain row's +0.30 and +0.41 dB at ss_cold and ff_cold for small signals. The cold corners
+miss the row's 1.5 dB, and `doc/failures.md` records three attempts to mend it. At the 1% THD level the thd
+bench also prints the THD at each biquad's inverter output and output; see the table above.
 
 ### Model against transistors
 
@@ -148,6 +161,13 @@ With 100 fixed-seed mismatch samples, each tuned to 100 kHz, the peak-gain sigma
 0.5 dB). Not every sample meets the peak-gain row: at ff_cold the samples span -0.17 to +1.80 dB, so one
 sample lies outside 0 +- 1.5 dB, and the bandwidth spans 6.03 to 7.42 kHz (`doc/records/mismatch.md`, the
 circuit before the quiet amplifier well). The CI rows hold the sigma of 30 samples at tt, ff_cold and ss_hot.
+
+The 1% THD level over 10 fixed-seed samples at each of ss_hot and ff_cold (`make record-thd_mismatch`,
+schematic with biquad A extracted, before the quiet amplifier well, in the record 1 % THD level with
+mismatch) spans 313 to 351 mV at ff_cold
+and 285 to 567 mV at ss_hot. At ss_hot every run from 270 to 570 mV reads 0.69 to 1.27% THD, so the level
+lands either near 300 mV or above 500 mV, and one sample of ten (285.1 mV) misses the 300 mV of row
+out_1pct_thd, which CI runs without mismatch.
 
 ### Crossings
 
@@ -182,12 +202,12 @@ other values were not simulated.
 
 ## Known limits
 
+- At ss_hot one mismatch sample of ten reaches 1% THD at 285.1 mV rms, below the 300 mV of row
+  out_1pct_thd; see Mismatch.
+- The gain at 300 mV rms out is +2.33 dB at ff_cold and +1.87 dB at ss_cold (row gain_at_level, at most
+  1.5 dB), because the gain rises with level; see Dynamic range and linearity.
 - IM3 at 150 mV rms per tone is -15 to -28 dBc (stretch row im3, at most -50 dBc), and the dynamic range is
   54.5 to 61.2 dB (stretch row dynamic_range, at least 60 dB); see Dynamic range and linearity.
-- LVS of both biquads fails until livq_amp and livq_ampv list the amplifiers' dummies, which the layout
-  ties to the rails (Design failures, "Biquad B's layout and the second trim").
-- With the amplifiers' input pairs in wells on their tails, both biquads' Q reaches 27 to 29 at ss_hot and
-  the filter no longer tunes to 100 kHz there within 0.6 V; the figures above predate that change.
 - The model's noise reads 10 to 20% above the transistors' .noise: it takes each block's noise factor at
   100 kHz as white and leaves out the bias lines' noise.
 - The stagger ratio is held at tt only (row stagger_ratio); the crossing ff_hot_hirc reads 1.05177, 0.002%
