@@ -234,10 +234,8 @@ distortion at ff_cold is an open point of the thd row.
 - Seen: the same check with the pair dummies' gates on vdd and their diffusion on t: 30 pfet_g5v0d10v5 in the
   layout against 24 in the schematic, in both biquads. Cause: a dummy whose gate is on vdd is an off transistor
   from t to t, a device that LVS compares, not a shorted dummy that it drops, and livq_amp and livq_ampv do not
-  list it. Open: LVS of both biquads fails until the cells list the dummies. The lines are
-  `XMD t vdd t t sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 m=8` in livq_amp and
-  `XMD t vdd t t sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 m=4` in livq_ampv. With them, a copy of this commit
-  passed DRC, LVS and extraction of both biquads, and LVS caught the planted layout fault.
+  list it. Fix: livq_amp and livq_ampv list the dummies (XMD, body on vnw since the pair's well moved there),
+  and both biquads pass DRC, LVS and extraction, with the planted layout fault caught.
 - Seen: `signoff run signoff/bqa.toml` and `signoff/bqb.toml`: bqa_q 27.44 and bqb_q 29.29 at ss_hot (18.8 and
   18.5 at ff_cold), both biquads tuned near vtune 0.57 V. The tuned filter at ss_hot no longer reaches 100 kHz
   within 0.6 V (`signoff sim signoff/livq.toml ac --corner ss_hot`, no figure), and before this layout, with
@@ -245,7 +243,9 @@ distortion at ff_cold is an open point of the thd row.
   biquad A alone gave Q 26.1 at ss_hot with the pairs' bodies on t and 15.9 with them on vdd (bqa bench,
   --schematic). Cause: the first cut's failure (livq_amp's input pair in triode) is back. Without the body
   effect the tail node sits one PMOS Vgs above x, so at ss_hot's large vds the amplifiers lose gain, and the
-  loop lag and the tuning both move. Open: a circuit change in livq_amp and livq_ampv.
+  loop lag and the tuning both move. Fix: the pair's well is on vnw, vdd filtered, which keeps the body
+  effect (Supply ripple reached the output amplified), and the counts were trimmed once more: bqa_q 19.24 to
+  21.56 and bqb_q 19.30 to 21.76 over tt, ss_hot and ff_cold.
 - Seen: Magic's capm rules at (150.5, 82) after livq_ampv grew by a second pair row: a via3 inside a MIM. Cause:
   the m4 lines from A1 and A2 to the core sat at fixed heights, now over an inverter amplifier's compensation
   capacitor. Fix: the lines sit 1 and 5 um above the core's ring.
