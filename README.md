@@ -10,7 +10,7 @@ Continuous-Time Bandpass Filter", IEEE JSSC 1992, Section II).
 ```
                  vtune   iref (5 uA)
                    |      |
-              +----v------v-----+  vds vbp vbpc vba vbl vbs  (each line filtered)
+              +----v------v-----+  xr vnw vbp vbpc vba vbl vbs  (each line filtered)
               |   livq_bias     |==================================================+
               |  (replica of    |        |                      |                  |
               |   livq_int)     |        |                      |                  |
@@ -24,7 +24,12 @@ Each biquad's damping capacitor Cq is a MIM part near C/Q and four T1-size MOS c
 cancels the loop lag that comes from gate oxide, so Q and the peak gain are capacitor ratios over the MIM
 corner, and every capacitor is drawn from one 10 um x 10 um MIM unit.
 
-Both biquads are drawn by one script (`layout/biquad.py`, each 440 um x 309 um) and checked in KLayout's and
+The regulating amplifiers hold each triode drain at xr, the replica's own held drain, which follows vtune
+through a 1.5 MOhm, 20 pF filter. Their input pairs sit in n-wells on vnw, a filtered copy of vdd, so a ripple
+on the supply reaches neither the drains nor the integrators' current inputs, and a fast power-up pumps no
+bias line.
+
+Both biquads are drawn by one script (`layout/biquad.py`, each 442 um x 311 um) and checked in KLayout's and
 Magic's DRC and by Magic and netgen's LVS (`signoff/bqa.toml`, `signoff/bqb.toml`). Their extractions (C only)
 are what the filter's benches simulate, and each biquad's unit counts are trimmed so that its node totals,
 read from the extractions, hold the stagger ratio (`layout/node_totals.py`).
