@@ -54,7 +54,7 @@ if $tuned = 1
     set su_b2s = "$&su_b2"
     alter @Vdd[pwl] = [ 0 0 $su_t0s $su_vdds ]
     alter @Vsig[sin] = [ 1.65 0.141421 100k $su_q2s ]
-    tran 50n $su_b2s 0 50n
+    tran 100n $su_b2s 0 100n
 
 * check settling and the working filter
     set st_t0 = "$su_t0s"
