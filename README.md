@@ -97,8 +97,8 @@ in `signoff/pending`, which CI prints.
 
     make             # the tuned filter at typical: the tune, ac, function, noise and supply benches
                      # (signoff/extra/typical.toml, which leaves out the rows held at other corners)
-    make check       # CI: the tests, both biquads' GDS, then signoff run --release on each configuration in signoff/,
-                     # then the pending list
+    make check       # CI: the tests, both biquads' GDS, then signoff run on each configuration in signoff/
+                     # (--release where nothing of it is pending), then the pending list
     make layout      # build/gds/livq_bqa.gds and livq_bqb.gds from layout/biquad.py, drawn again on every call
     make budget      # the error budget's design numbers (Python, model figures)
     make crossings   # the shortest benches at the crossings (outside CI, a few minutes)
@@ -127,7 +127,7 @@ and ss_cold and stands in `signoff/pending`, so `make check` runs it without the
 |---|---|
 | in | signal input, AC-coupled inside (any DC level from 0 V to vdd); the benches drive it from 1 kOhm |
 | out | output, source follower, idles about 0.72 V below the biquads' level Vg0; drives 2 pF |
-| vtune | tuning voltage, 0.10 to 0.60 V, high impedance (a 1.5 MOhm, 20 pF filter inside); the centre rises with it; nominal 0.314 V (typical's tuned value) |
+| vtune | tuning voltage, 0.10 to 0.60 V, high impedance (a 1.5 MOhm, 20 pF filter inside); the centre rises with it; nominal 0.315 V (typical's tuned value) |
 | iref | reference current input: 5 uA into the pin |
 | vdd, vss | 3.0 to 3.6 V supply, ground |
 

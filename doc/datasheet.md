@@ -10,10 +10,11 @@ on-chip or off-chip tuning loop can hold it at 100 kHz over process, supply and 
 
 - Fourth-order Butterworth bandpass, two stagger-tuned biquads (pole Q 20.2 each, f_B/f_A 1.051)
 - Centre tunable from below 90 kHz to above 112 kHz at every corner, by a 0.10 to 0.60 V control
-- Peak gain 0 dB, held by capacitor ratios over the MIM corner (-0.40 to +0.49 dB at the five corners)
-- Output noise 404 to 521 uV rms (1 kHz to 1 MHz), 1% THD at 329 to 548 mV rms
-- 239 uA from 3.3 V, reference current included
-- Both biquads drawn and extracted (each 440 um x 309 um)
+- Peak gain 0 dB, held by capacitor ratios over the MIM corner (-0.46 to +0.41 dB at the five corners)
+- Output noise 418 to 532 uV rms (1 kHz to 1 MHz), 1% THD at 314 to 558 mV rms
+- Supply ripple at the centre reaches the output 21 to 44 dB down
+- 237 uA from 3.3 V, reference current included
+- Both biquads drawn and extracted (each 442 um x 311 um)
 
 ## Pins
 
@@ -21,7 +22,7 @@ on-chip or off-chip tuning loop can hold it at 100 kHz over process, supply and 
 |---|---|---|---|
 | in | input | any DC level from 0 V to vdd | signal input, capacitively coupled inside (Cin of biquad A); drive it from at most 1 kOhm |
 | out | output | about 0.72 V below the biquads' idle level Vg0 (blk_buf at tt: 0.879 V out for 1.6 V in) | source follower; drives 2 pF |
-| vtune | input | 0.10 to 0.60 V | tuning voltage, high impedance (1.5 MOhm and 20 pF filter inside); the centre rises with it, 0.314 V centres typical |
+| vtune | input | 0.10 to 0.60 V | tuning voltage, high impedance (1.5 MOhm and 20 pF filter inside); the centre rises with it, 0.315 V centres typical |
 | iref | input | 5 uA into the pin | reference current; it sets every bias current |
 | vdd | supply | 3.0 to 3.6 V | |
 | vss | ground | 0 V | |
@@ -31,7 +32,7 @@ on-chip or off-chip tuning loop can hold it at 100 kHz over process, supply and 
 ```
                  vtune   iref (5 uA)
                    |      |
-              +----v------v-----+  vds vbp vbpc vba vbl vbs  (each line filtered)
+              +----v------v-----+  xr vnw vbp vbpc vba vbl vbs  (each line filtered)
               |   livq_bias     |==================================================+
               |  (replica of    |        |                      |                  |
               |   livq_int)     |        |                      |                  |
@@ -41,10 +42,13 @@ on-chip or off-chip tuning loop can hold it at 100 kHz over process, supply and 
  each biquad: two livq_int (+ livq_amp each), one livq_inv (+ four livq_ampv), C1, C2, Cq, Cin
 ```
 
-Each transconductor (livq_int) is a triode MOSFET whose drain a regulated cascode holds at vds, so its G is
-proportional to vds (G. Groenewold, "A High-Dynamic-Range Integrated Continuous-Time Bandpass Filter", IEEE
-JSSC 1992, Section II). livq_bias makes vds from vtune and sets the gate level Vg0 from a replica of the
-transconductor, so the outputs idle at Vg0 at every tuning. In each biquad, int1 drives C1 from v2, the
+Each transconductor (livq_int) is a triode MOSFET whose drain a regulated cascode holds at xr, so its G is
+proportional to the drain voltage (G. Groenewold, "A High-Dynamic-Range Integrated Continuous-Time Bandpass Filter", IEEE
+JSSC 1992, Section II). livq_bias filters vtune into vds and holds its replica
+transconductor's drain xr at vds, and every regulating amplifier takes xr as its reference. The replica sets
+the gate level Vg0 and the PMOS sources' bias, so the outputs idle at Vg0 at every tuning. The regulating
+amplifiers' input pairs sit in n-wells on vnw, a filtered copy of vdd, so a supply ripple reaches neither the
+drains nor the integrators' current inputs. In each biquad, int1 drives C1 from v2, the
 inverter (gain -1 as a ratio of two triode devices) drives int2, and int2 drives C2. Cq couples the biquad's
 output into int2's low-impedance node and sets Q, and Cin couples the input there and sets the peak gain.
 Cq is a MIM part plus four T1-size MOS capacitors, whose oxide tracks the lag that the transconductors'
@@ -102,6 +106,15 @@ Biquad A alone, from `signoff run signoff/bqa.toml` (build/signoff/bqa). Verdict
 
 ![centre against vtune](f0_vtune.png)
 
+### Supply rejection and stability
+
+A ripple on vdd reaches the output 25.2 dB down at the tuned centre at tt, and 21.3 (ff_hot) to 44.1 dB
+(ss_cold) down over the corners (row supply_rejection, bench psrr, which also prints the largest gain from
+10 kHz to 1 MHz and the same from the vtune pin). A 10 us power-up lifts vds at most 11.7 mV above its final
+level (row startup_vds_overshoot). The stab bench opens each regulating loop inside the sign-off netlist,
+with both biquads extracted and the replica's loop in the bias cell, at vtune 0.10 and 0.60 V. The least
+phase margin is 49.3 deg (ff_hot, int2 of biquad B).
+
 ### Dynamic range and linearity
 
 The model bench prints the output at 1% THD over the integrated output noise (dr_db) and the IM3 of two
@@ -115,7 +128,7 @@ and two transistor points a corner) and `doc/records/im3_level.md` (IM3 against 
 
 The IM3 is the filter's weak point. A harmonic of a 100 kHz tone falls where the second biquad attenuates it,
 so the THD row sees little of the distortion inside, but the third-order products of two in-band tones stay
-in band. At 150 mV rms per tone they reach -15 to -28 dBc, and they fall by about 12 dB for each halving of
+in band. At 150 mV rms per tone they reach -16.5 to -27.5 dBc (model), and they fall by about 12 dB for each halving of
 the tone level, as third-order products do. The transistors agree: a 3 ms two-tone transient at tt gives
 -21.96 dBc against the model's -22.03 dBc (`doc/records/im3_level.md`). At 25 mV rms per tone the model
 gives -49.66 dBc at ff_cold and -51.3 to -61.6 dBc at the other corners (same record), so IM3 stays below
@@ -150,8 +163,8 @@ than ngspice on the transistors in Icarus and 2260 times faster in Verilator (`d
 
 ### Supply current and area
 
-The supply current is 238.6 uA at 3.3 V and 27 C, idle and tuned, with the 5 uA reference (row
-supply_current). Each biquad is 440 um x 309 um (below), and the bias cell and follower add little, so an
+The supply current is 236.8 uA at 3.3 V and 27 C, idle and tuned, with the 5 uA reference (row
+supply_current). Each biquad is 442 um x 311 um (below), and the bias cell and follower add little, so an
 estimate for the whole filter is 0.3 mm2 (not drawn).
 
 ### Mismatch
@@ -177,9 +190,9 @@ over all twelve corners and crossings.
 
 ### Start-up and overload
 
-After the supply ramps (10 us or 1 ms), the output settles within 10 mV of its final level in 437 to 581 us
+After the supply ramps (10 us or 1 ms), the output settles within 10 mV of its final level in 505 to 654 us
 and the filter then works (row startup). After a 1.5 V peak overload at 100 and then 200 kHz, it recovers in
-126 to 434 us (row overload_recovery). A 1 uA bleed in every transconductor keeps its cascode conducting when
+125 to 440 us (row overload_recovery). A 1 uA bleed in every transconductor keeps its cascode conducting when
 an overload cuts the triode device off.
 
 ![biquads A (left) and B (right), drawn by layout/biquad.py](layout.png)
@@ -191,8 +204,8 @@ within the supply and needs no coupling capacitor. Drive it from 1 kOhm or less;
 are from the open-circuit voltage of a 1 kOhm source.
 
 **Tuning.** vtune sets the transconductors' drain voltage through a 1.5 MOhm, 20 pF filter (5.3 kHz). Its
-noise reaches every transconductor through g_ds1, so feed it from a quiet source. Typical tunes to 100 kHz at 0.314 V, and
-the corners need 0.17 to 0.50 V (the tune bench). `doc/records/f0_vtune.md` gives the centre against vtune at
+noise reaches every transconductor through g_ds1, so feed it from a quiet source. Typical tunes to 100 kHz at 0.315 V, and
+the corners need 0.17 to 0.51 V (the tune bench). `doc/records/f0_vtune.md` gives the centre against vtune at
 the five corners; the centre is close to proportional to vtune, about 31 kHz per 0.1 V at tt.
 
 **Reference current.** iref takes 5 uA into a diode-connected NMOS. Every bench feeds it 5 uA from vdd;
@@ -206,8 +219,8 @@ other values were not simulated.
   out_1pct_thd; see Mismatch.
 - The gain at 300 mV rms out is +2.33 dB at ff_cold and +1.87 dB at ss_cold (row gain_at_level, at most
   1.5 dB), because the gain rises with level; see Dynamic range and linearity.
-- IM3 at 150 mV rms per tone is -15 to -28 dBc (stretch row im3, at most -50 dBc), and the dynamic range is
-  54.5 to 61.2 dB (stretch row dynamic_range, at least 60 dB); see Dynamic range and linearity.
+- IM3 at 150 mV rms per tone is -16.5 to -27.5 dBc (stretch row im3, at most -50 dBc), and the dynamic range
+  is 52.4 to 60.1 dB (stretch row dynamic_range, at least 60 dB); see Dynamic range and linearity.
 - The model's noise reads 10 to 20% above the transistors' .noise: it takes each block's noise factor at
   100 kHz as white and leaves out the bias lines' noise.
 - The stagger ratio is held at tt only (row stagger_ratio); the crossing ff_hot_hirc reads 1.05177, 0.002%
