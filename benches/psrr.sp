@@ -17,10 +17,10 @@ if $tuned = 1
 * ripple on vdd alone
   alter @Vsig[acmag] = 0
   alter @Vdd[acmag] = 1
-  set rj_src = vdd
 .endc
 .include benches/rejection.inc
 .control
+  let ps_ok = rj_ok
   let vdd_centre_db = rj_centre
   let vdd_max_db = rj_max
   let vdd_max_khz = rj_fmax/1e3
@@ -28,15 +28,18 @@ if $tuned = 1
 * ripple on vtune alone
   alter @Vdd[acmag] = 0
   alter @Vtune[acmag] = 1
-  set rj_src = vtune
 .endc
 .include benches/rejection.inc
 .control
+  let ps_ok = ps_ok and rj_ok
   let vtune_centre_db = rj_centre
   let vtune_max_db = rj_max
   let vtune_max_khz = rj_fmax/1e3
 
-* print the figures
+* print the figures, none when a measure failed
+if ps_ok = 0
+  echo "psrr: a rejection measure failed; no figure is printed"
+else
   let f0k = $f0_tuned/1e3
   echo "f0_khz = $&f0k"
   echo "psrr_centre_db = $&vdd_centre_db"
@@ -45,6 +48,7 @@ if $tuned = 1
   echo "vtune_centre_db = $&vtune_centre_db"
   echo "vtune_max_db = $&vtune_max_db"
   echo "vtune_max_khz = $&vtune_max_khz"
+end
 else
   echo "psrr: not tuned; no figure is printed"
 end

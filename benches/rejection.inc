@@ -10,7 +10,7 @@
   let rj_max = -1000
   let rj_fmax = -1
   meas ac rj_centre find rj_m at=$f0_tuned
-  let rj_band = rj_m - 1000*(frequency lt 10k)
+  let rj_band = rj_m - 1000*(real(frequency) lt 10e3)
   let rj_max = vecmax(rj_band)
   let rj_fmax = vecmax(real(frequency)*(rj_band ge rj_max))
 
@@ -24,4 +24,5 @@
   let rj_centre = $rj_cs
   let rj_max = $rj_ms
   let rj_fmax = $rj_fs
+  let rj_ok = (rj_centre gt -999) and (rj_max gt -999) and (rj_fmax gt 0)
 .endc

@@ -459,3 +459,39 @@ def test_noisemeas_missing_output_fails(tmp_path):
     fig, _ = run_deck("noisemeas_known.sp", tmp_path, edits=[("Eo out 0 n 0 1", "Eo outx 0 n 0 1")])
     with pytest.raises((AssertionError, ValueError)):
         num(fig, "vn_uv")
+
+
+# --- rejection.inc (review R5) --------------------------------------------------------------------------------
+
+def test_rejection_known_bandpass(tmp_path):
+    fig, _ = run_deck("rejection_known.sp", tmp_path)
+    assert abs(num(fig, "centre_db") + 20.0) < 0.05
+    assert abs(num(fig, "max_db") + 20.0) < 0.05
+    assert abs(num(fig, "max_hz") / 100e3 - 1) < 0.02
+
+
+def test_rejection_centre_is_read_at_the_tuned_frequency(tmp_path):
+    # read at 95 kHz: 20 log10(0.1/sqrt(1 + (10*(0.95 - 1/0.95))^2)) = -23.17 dB
+    fig, _ = run_deck("rejection_known.sp", tmp_path, edits=[("set f0_tuned = 100e3", "set f0_tuned = 95e3")])
+    assert abs(num(fig, "centre_db") + 23.17) < 0.1
+    assert abs(num(fig, "max_db") + 20.0) < 0.05
+
+
+@pytest.mark.parametrize("low, high", [(1.0, 0.1), (0.1, 1.0)])
+def test_rejection_max_ignores_the_band_below_10_khz(tmp_path, low, high):
+    # a second resonance at 5 kHz, larger or smaller than the 100 kHz one, in both orders
+    extra = (f"Bin 0 v1 I = {low}*gq*v(vdd)\nBlo 0 w1 I = {high}*gl*v(vdd)\nBql w1 0 I = gl*v(w1)\n"
+             "Bl1 0 w1 I = -gk*v(w2)\nBl2 0 w2 I = gk*v(w1)\nCl1 w1 0 1n\nCl2 w2 0 1n\n")
+    fig, _ = run_deck("rejection_known.sp", tmp_path, edits=[
+        (".param gq = {2*3.14159265358979*1e-9*1e4}",
+         ".param gq = {2*3.14159265358979*1e-9*1e4}\n.param gk = {2*3.14159265358979*1e-9*5e3}\n"
+         ".param gl = {2*3.14159265358979*1e-9*5e2}"),
+        ("Bin 0 v1 I = 0.1*gq*v(vdd)\n", extra),
+        ("Eo out 0 v1 0 1", "Eo out 0 v1 w1 1")])
+    assert abs(num(fig, "max_db") - 20 * math.log10(low)) < 0.5
+    assert abs(num(fig, "max_hz") / 100e3 - 1) < 0.02
+
+
+def test_rejection_missing_output_fails(tmp_path):
+    fig, out = run_deck("rejection_known.sp", tmp_path, edits=[("Eo out 0 v1 0 1", "Eo outx 0 v1 0 1")])
+    assert "centre_db" not in fig and "max_db" not in fig
