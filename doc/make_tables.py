@@ -33,9 +33,9 @@ def limits(config):
     rows = {}
     path = ROOT / "signoff" / f"{config}.toml"
     texts = [path.read_text()]
-    inc = tomllib.loads(texts[0]).get("include")
-    if inc:
-        texts.insert(0, (ROOT / inc).read_text())
+    inc = tomllib.loads(texts[0]).get("include") or []
+    for name in [inc] if isinstance(inc, str) else inc:
+        texts.insert(0, (ROOT / name).read_text())
     for text in texts:
         for spec in tomllib.loads(text).get("spec", []):
             lo, hi = spec.get("min"), spec.get("max")

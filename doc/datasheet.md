@@ -59,47 +59,56 @@ size are in `doc/design_notes.md`.
 
 The table holds every row of the specification and the project's own rows at each corner, copied by
 `python3 doc/make_tables.py` from the named sign-off runs. "from" says what was simulated: "schematic,
-biquad A extracted" is the whole filter as transistors and kit passives with biquad A's extraction (C only)
-and the rest as schematic; "model" is the real-number model against those transistors; "extracted" is
-biquad A alone from its layout. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, high R and C),
+both biquads extracted" is the whole filter as transistors and kit passives with both biquads' extractions
+(C only) and the rest as schematic; "model" is the real-number model against those transistors; "extracted" is
+a biquad alone from its layout. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, high R and C),
 ss_hot (3.0 V, 85 C, high R and C), ff_cold (3.6 V, -40 C, low R and C) and ff_hot (3.0 V, 85 C, low R and
 C). Every figure except the tuning range is taken with the centre tuned to 100 kHz.
 
 <!-- rows: begin -->
-From `signoff run signoff/livq.toml` (build/signoff/livq). An empty cell is a corner that the row does not hold. Verdict of that run: PASS.
+From `signoff run signoff/livq.toml` (build/signoff/livq). An empty cell is a corner that the row does not hold. Verdict of that run: OPEN.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | from |
 |---|---|---|---|---|---|---|---|---|
-| tune_low | at most 90 | kHz | 32.924 | 44.219 | 21.013 | 58.22 | 27.843 | schematic, biquad A extracted |
-| tune_high | at least 112 | kHz | 185.92 | 250.84 | 117.86 | 330.59 | 155.97 | schematic, biquad A extracted |
-| untuned_centre | none (stretch) | kHz | 100.19 | 135.16 | 63.675 | 177.97 | 84.253 | schematic, biquad A extracted |
-| vtune_at_100k | none (stretch) | V | 0.3135 | 0.23036 | 0.50399 | 0.17385 | 0.37555 | schematic, biquad A extracted |
-| centre | 99.5 to 100.5 | kHz | 100.04 | 100.02 | 100.03 | 100.01 | 100.04 | schematic, biquad A extracted |
-| bandwidth | 6 to 8 | kHz | 7.0052 | 6.9555 | 7.0301 | 6.8843 | 7.0616 | schematic, biquad A extracted |
-| peak_gain | -1.5 to 1.5 | dB | -0.016901 | 0.40113 | -0.40074 | 0.49307 | -0.35308 | schematic, biquad A extracted |
-| atten_50k | at least 40 | dB | 53.266 | 53.579 | 52.769 | 53.906 | 53.059 | schematic, biquad A extracted |
-| atten_200k | at least 40 | dB | 52.999 | 53.359 | 52.492 | 53.672 | 52.752 | schematic, biquad A extracted |
-| noise | at most 600 | uV | 458.35 | 404.3 | 420.64 | 503.47 | 521.19 | schematic, biquad A extracted |
-| out_1pct_thd | at least 300 | mV | 471.36 | 371.12 | 464.58 | 328.86 | 548.47 | schematic, biquad A extracted |
-| supply_current | at most 280 | uA | 238.55 |  |  |  |  | schematic, biquad A extracted |
-| peak_gain_sigma | at most 0.5 | dB | 0.23659 (sigma of 30 samples) |  |  |  |  | schematic, biquad A extracted |
-| function_tt | -1.5 to 1.5 | dB | 0.045586 |  |  |  |  | schematic, biquad A extracted |
-| loop_stability | at least 45 | deg | 55.478 | 59.533 | 56.844 | 54.688 | 52.244 | schematic, biquad A extracted |
-| startup | at most 1000 | us | 511.13 | 580.81 | 530.76 | 476.85 | 436.64 | schematic, biquad A extracted |
-| model_bandwidth | at most 5 | % | 0.6441 | 1.493 | 0.6405 | 1.8 | 0.4601 | model |
-| dynamic_range | at least 60 (stretch) | dB | 58.9 | 57.98 | 61.19 | 54.53 | 59.07 | model |
-| im3 | at most -50 (stretch) | dBc | -22.03 | -16.61 | -27.52 | -15.25 | -25.98 | model |
-| inverter_noise_ff_cold | at most 600 | uV |  |  |  | 503.47 |  | schematic, biquad A extracted |
-| peak_gain_sigma_ff_cold | at most 0.5 | dB |  |  |  | 0.37836 (sigma of 30 samples) |  | schematic, biquad A extracted |
-| peak_gain_sigma_ss_hot | at most 0.5 | dB |  |  | 0.18802 (sigma of 30 samples) |  |  | schematic, biquad A extracted |
-| overload_recovery | at most 1000 | us | 125.64 | 371.54 | 130.6 | 434.47 | 125.7 | schematic, biquad A extracted |
-| stagger_ratio | 1.04965 to 1.05175 |  | 1.0511 |  |  |  |  | schematic, biquad A extracted |
+| tune_low | at most 90 | kHz | 32.945 | 44.154 | 21.064 | 58.193 | 27.944 | schematic, both biquads extracted |
+| tune_high | at least 112 | kHz | 184.95 | 249.59 | 117.16 | 329.14 | 155.05 | schematic, both biquads extracted |
+| untuned_centre | none (stretch) | kHz | 99.738 | 134.54 | 63.364 | 177.25 | 83.862 | schematic, both biquads extracted |
+| vtune_at_100k | none (stretch) | V | 0.31496 | 0.23137 | 0.50705 | 0.17436 | 0.37756 | schematic, both biquads extracted |
+| centre | 99.5 to 100.5 | kHz | 100.03 | 100.02 | 100.03 | 100.01 | 100.04 | schematic, both biquads extracted |
+| bandwidth | 6 to 8 | kHz | 7.0438 | 7.0502 | 7.073 | 7.006 | 7.0376 | schematic, both biquads extracted |
+| peak_gain | -1.5 to 1.5 | dB | -0.040771 | 0.29728 | -0.45796 | 0.40531 | -0.28378 | schematic, both biquads extracted |
+| atten_50k | at least 40 | dB | 53.283 | 53.525 | 52.762 | 53.85 | 53.162 | schematic, both biquads extracted |
+| atten_200k | at least 40 | dB | 53.148 | 53.424 | 52.604 | 53.747 | 52.991 | schematic, both biquads extracted |
+| noise | at most 600 | uV | 469.56 | 418.17 | 425.03 | 523.3 | 531.52 | schematic, both biquads extracted |
+| out_1pct_thd | at least 300 | mV | 476.89 | 375.97 | 313.6 | 335.47 | 557.55 | schematic, both biquads extracted |
+| supply_current | at most 280 | uA | 236.83 |  |  |  |  | schematic, both biquads extracted |
+| peak_gain_sigma | at most 0.5 | dB | 0.22506 (sigma of 30 samples) |  |  |  |  | schematic, both biquads extracted |
+| function_tt | -1.5 to 1.5 | dB | -0.027439 |  |  |  |  | schematic, both biquads extracted |
+| loop_stability | at least 45 | deg | 52.553 | 56.733 | 53.975 | 51.598 | 49.292 | schematic, both biquads extracted |
+| startup | at most 1000 | us | 567.99 | 653.84 | 652.27 | 571.97 | 505.31 | schematic, both biquads extracted |
+| model_bandwidth | at most 5 | % | 0.7571 | 0.5538 | 0.6768 | 0.9378 | 1.128 | model |
+| dynamic_range | at least 60 (stretch) | dB | 57.38 | 56 | 60.13 | 52.42 | 57.8 | model |
+| im3 | at most -50 (stretch) | dBc | -21.95 | -16.61 | -27.45 | -16.45 | -25.83 | model |
+| inverter_noise_ff_cold | at most 600 | uV |  |  |  | 523.3 |  | schematic, both biquads extracted |
+| peak_gain_sigma_ff_cold | at most 0.5 | dB |  |  |  | 0.34151 (sigma of 30 samples) |  | schematic, both biquads extracted |
+| peak_gain_sigma_ss_hot | at most 0.5 | dB |  |  | 0.18769 (sigma of 30 samples) |  |  | schematic, both biquads extracted |
+| overload_recovery | at most 1000 | us | 125.29 | 376.36 | 130.62 | 440.04 | 130.38 | schematic, both biquads extracted |
+| stagger_ratio | 1.04965 to 1.05175 |  | 1.0514 |  |  |  |  | schematic, both biquads extracted |
+| gain_at_level | -1.5 to 1.5 | dB | 0.78785 | 1.8741 | -0.049197 | 2.3284 | 0.21241 | schematic, both biquads extracted |
+| supply_rejection | at most -20 | dB | -25.196 | -44.059 | -25.012 | -25.758 | -21.277 | schematic, both biquads extracted |
+| startup_vds_overshoot | at most 100 | mV | 9.9906 | 11.268 | 10.081 | 11.655 | 10.11 | schematic, both biquads extracted |
 
 Biquad A alone, from `signoff run signoff/bqa.toml` (build/signoff/bqa). Verdict of that run: PASS.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | from |
 |---|---|---|---|---|---|---|---|---|
-| bqa_q | 18.2 to 22.2 |  | 20.206 |  | 19.141 | 21.463 |  | extracted |
+| bqa_q | 18.2 to 22.2 |  | 20.306 |  | 19.238 | 21.561 |  | extracted |
+
+Biquad B alone, from `signoff run signoff/bqb.toml` (build/signoff/bqb). Verdict of that run: PASS.
+
+| row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | from |
+|---|---|---|---|---|---|---|---|---|
+| bqb_q | 18.2 to 22.2 |  | 20.422 |  | 19.296 | 21.761 |  | extracted |
 <!-- rows: end -->
 
 ![tuned response at the five corners](response.png)
