@@ -58,6 +58,8 @@ def test_simulated_reads_the_cells_of_a_run(tmp_path):
     assert records.simulated(tmp_path) is None
     (tmp_path / "cells.spice").write_text("* The cells of bench thd\n* livq_bqa, extracted by Magic\n")
     assert records.simulated(tmp_path) == "schematic, biquad A extracted"
+    (tmp_path / "cells.spice").write_text("* livq_bqa, extracted by Magic\n* livq_bqb, extracted by Magic\n")
+    assert records.simulated(tmp_path) == "schematic, both biquads extracted"
     (tmp_path / "cells.spice").write_text("* The cells of bench thd\n.subckt livq_bqa in out\n")
     assert records.simulated(tmp_path) == "schematic"
 

@@ -288,11 +288,15 @@ THD_NETS = [("thd_vi_a_pct", "A's vi"), ("thd_vi_b_pct", "B's vi"), ("thd_va_pct
 
 
 def simulated(run_dir):
-    """What a run simulated, from its cells: biquad A extracted or everything as schematic."""
+    """What a run simulated, from its cells: which biquads were extracted, the rest schematic."""
     cells = run_dir / "cells.spice"
     if not cells.is_file():
         return None
-    return "schematic, biquad A extracted" if "livq_bqa, extracted by Magic" in cells.read_text() else "schematic"
+    text = cells.read_text()
+    drawn = [name for name in ("A", "B") if f"livq_bq{name.lower()}, extracted by Magic" in text]
+    if len(drawn) == 2:
+        return "schematic, both biquads extracted"
+    return f"schematic, biquad {drawn[0]} extracted" if drawn else "schematic"
 
 
 def thd_sample_rows(corner, samples, least_mv=THD_MIN_MV):
@@ -316,7 +320,7 @@ def record_thd_mismatch():
     for corner in THD_MISMATCH_CORNERS:
         out = f"build/records/thd_mismatch/{corner}"
         cmd, rc, text = signoff_sim("signoff/livq.toml", "thd", [corner], out,
-                                    ["--samples", str(THD_SAMPLES), "-j", "2"])
+                                    ["--samples", str(THD_SAMPLES), "-j", "8"])
         commands.append(cmd)
         if rc != 0:
             failures.append(f"{corner}: signoff sim exited with status {rc}")
@@ -328,11 +332,11 @@ def record_thd_mismatch():
         corner_rows, misses = thd_sample_rows(corner, samples)
         rows += corner_rows
         failures += misses
-    if sources == {"schematic, biquad A extracted"}:
-        source = "schematic, biquad A extracted (C only)"
+    if sources == {"schematic, both biquads extracted"}:
+        source = "schematic, both biquads extracted (C only)"
     else:
-        source = "not all samples had biquad A extracted"
-        failures.append("a sample ran without biquad A's extraction, or left no cells")
+        source = "not all samples had both biquads extracted"
+        failures.append("a sample ran without both biquads' extractions, or left no cells")
     body = [f"The thd bench at ss_hot and ff_cold, {THD_SAMPLES} fixed-seed mismatch samples at each corner, each",
             f"tuned to 100 kHz, {source}.",
             "The bench brackets the 1 % THD drive within 2 % in drive and output level and prints the largest",

@@ -195,7 +195,8 @@ out_1pct_thd, which CI runs without mismatch.
 
 Beyond the five locked corners, the shortest benches ran once at seven crossings of process, supply,
 temperature and passives (`doc/crossings.md`). Every row was met there; the peak gain spans -0.51 to +0.51 dB
-over all twelve corners and crossings.
+over all twelve corners and crossings. Those runs are of the release before the quiet amplifier well and the
+second biquad's layout, and were not run again on this circuit.
 
 ### Start-up and overload
 
