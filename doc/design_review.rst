@@ -146,7 +146,8 @@ the Python budget, ``python3 -m budget``, not from the real-number model in ``mo
      - Medium
      - The thd bench brackets the level to 2 % and prints the last run at or below 1 %.
      - Known-answer cases ``tests/cases/tone_knee.sp`` and ``tone_cubic.sp``, row out_1pct_thd, and the
-       ten-sample record ``doc/records/thd_mismatch.md``.
+       ten-sample record ``doc/records/thd_mismatch.md`` (one sample at ss_hot and one at ff_cold at 295 mV,
+       listed there as misses).
    * - R10
      - The datasheet claimed every mismatch sample met the peak-gain row, and IM3 below -50 dBc at 25 mV.
      - Low

@@ -145,11 +145,11 @@ gives -49.66 dBc at ff_cold and -51.3 to -61.6 dBc at the other corners (same re
 level. These records predate the quiet amplifier well and the second biquad's layout.
 
 Most of the product comes from biquad B. A 1.5 ms two-tone run at tt that reads the products at each
-biquad's nets (`signoff sim signoff/extra/sweeps.toml im3_nodes --corner tt`, schematic with biquad A
-extracted, before the quiet amplifier well, in the record Two-tone products inside the biquads) finds A's
-products at -30.9 dBc (95.5 kHz) and -38.0 dBc (104.5 kHz) at its output. Carried through B, they make 36%
-and 13% of the output's products, and B's own make 79% and 88%. Within each biquad the products at v2, at the
-inverter output and at the output agree within 0.5 dB.
+biquad's nets (`signoff sim signoff/extra/sweeps.toml im3_nodes --corner tt`, both biquads extracted, in the
+record Two-tone products inside the biquads) finds A's products at -30.5 dBc (95.5 kHz) and -38.5 dBc
+(104.5 kHz) at its output, and -27.5 and -22.6 dBc at the filter's output. Carried through B, A's products
+make 39% and 13% of the output's, and B's own make 75% and 88%. Within each biquad the products at v2, at the
+inverter output and at the output agree within 0.4 dB.
 
 The gain rises with level. Row gain_at_level takes the 100 kHz gain with 300 mV rms at the output, the
 out_1pct_thd row's level. It reads +0.79 dB at tt, +1.87 dB at ss_cold, -0.05 dB at ss_hot, +2.33 dB at
@@ -184,12 +184,11 @@ With 100 fixed-seed mismatch samples, each tuned to 100 kHz, the peak-gain sigma
 sample lies outside 0 +- 1.5 dB, and the bandwidth spans 6.03 to 7.42 kHz (`doc/records/mismatch.md`, the
 circuit before the quiet amplifier well). The CI rows hold the sigma of 30 samples at tt, ff_cold and ss_hot.
 
-The 1% THD level over 10 fixed-seed samples at each of ss_hot and ff_cold (`make record-thd_mismatch`,
-schematic with biquad A extracted, before the quiet amplifier well, in the record 1 % THD level with
-mismatch) spans 313 to 351 mV at ff_cold
-and 285 to 567 mV at ss_hot. At ss_hot every run from 270 to 570 mV reads 0.69 to 1.27% THD, so the level
-lands either near 300 mV or above 500 mV, and one sample of ten (285.1 mV) misses the 300 mV of row
-out_1pct_thd, which CI runs without mismatch.
+The 1% THD level over 10 fixed-seed samples at each of ss_hot and ff_cold (`make record-thd_mismatch`, both
+biquads extracted, in the record 1 % THD level with mismatch) spans 295 to 346 mV at ff_cold and 295 to
+576 mV at ss_hot. At ss_hot the THD stays near 1% over a wide range of levels, so the level lands either near
+300 mV or above 550 mV. One sample of ten at each corner (294.9 mV at ss_hot, 295.2 mV at ff_cold) misses the
+300 mV of row out_1pct_thd, which CI runs without mismatch.
 
 ### Crossings
 
@@ -225,8 +224,8 @@ other values were not simulated.
 
 ## Known limits
 
-- At ss_hot one mismatch sample of ten reaches 1% THD at 285.1 mV rms, below the 300 mV of row
-  out_1pct_thd; see Mismatch.
+- With mismatch, one sample of ten at ss_hot and one at ff_cold reach 1% THD at 295 mV rms, below the
+  300 mV of row out_1pct_thd; see Mismatch.
 - The gain at 300 mV rms out is +2.33 dB at ff_cold and +1.87 dB at ss_cold (row gain_at_level, at most
   1.5 dB), because the gain rises with level; see Dynamic range and linearity.
 - IM3 at 150 mV rms per tone is -16.5 to -27.5 dBc (stretch row im3, at most -50 dBc), and the dynamic range

@@ -1,12 +1,12 @@
 # 1 % THD level with mismatch
 
-Written by `benches/sweep/records.py thd_mismatch` on 2026-12-23 17:13 UTC, from:
+Written by `benches/sweep/records.py thd_mismatch` on 2026-12-23 19:33 UTC, from:
 
-    signoff sim signoff/livq.toml thd --corner ss_hot --out build/records/thd_mismatch/ss_hot --samples 10 -j 2
-    signoff sim signoff/livq.toml thd --corner ff_cold --out build/records/thd_mismatch/ff_cold --samples 10 -j 2
+    signoff sim signoff/livq.toml thd --corner ss_hot --out build/records/thd_mismatch/ss_hot --samples 10 -j 8
+    signoff sim signoff/livq.toml thd --corner ff_cold --out build/records/thd_mismatch/ff_cold --samples 10 -j 8
 
 The thd bench at ss_hot and ff_cold, 10 fixed-seed mismatch samples at each corner, each
-tuned to 100 kHz, schematic, biquad A extracted (C only).
+tuned to 100 kHz, schematic, both biquads extracted (C only).
 The bench brackets the 1 % THD drive within 2 % in drive and output level and prints the largest
 run measured at or below 1 %, with the THD at each biquad's inverter output and output in that run.
 Row out_1pct_thd asks for at least 300 mV at every sample, and each miss is listed under
@@ -14,27 +14,28 @@ Failures.
 
 | corner | sample | output at 1 % THD (mV rms) | THD A's vi (%) | THD B's vi (%) | THD va (%) | THD vb (%) |
 |---|---|---|---|---|---|---|
-| ss_hot | 1 | 308.6 | 1.91 | 2.69 | 0.67 | 0.98 |
-| ss_hot | 2 | 567.0 | 2.77 | 3.99 | 0.93 | 1.01 |
-| ss_hot | 3 | 541.6 | 2.22 | 2.89 | 0.98 | 1.00 |
-| ss_hot | 4 | 529.6 | 2.36 | 2.42 | 0.99 | 0.99 |
-| ss_hot | 5 | 528.6 | 2.55 | 2.32 | 1.05 | 0.99 |
-| ss_hot | 6 | 285.1 | 1.89 | 2.67 | 0.66 | 0.98 |
-| ss_hot | 7 | 541.3 | 2.04 | 2.75 | 0.93 | 1.00 |
-| ss_hot | 8 | 308.7 | 1.94 | 2.66 | 0.68 | 0.99 |
-| ss_hot | 9 | 518.9 | 2.53 | 2.18 | 0.99 | 1.00 |
-| ss_hot | 10 | 545.0 | 1.91 | 2.78 | 0.85 | 1.00 |
-| ff_cold | 1 | 334.6 | 0.43 | 3.33 | 0.08 | 0.98 |
-| ff_cold | 2 | 313.4 | 0.26 | 4.08 | 0.08 | 0.97 |
-| ff_cold | 3 | 324.2 | 0.38 | 3.75 | 0.08 | 0.96 |
-| ff_cold | 4 | 332.3 | 0.39 | 3.58 | 0.08 | 0.98 |
-| ff_cold | 5 | 323.4 | 0.35 | 3.90 | 0.11 | 0.97 |
-| ff_cold | 6 | 350.7 | 0.45 | 4.60 | 0.14 | 0.98 |
-| ff_cold | 7 | 325.6 | 0.34 | 3.65 | 0.08 | 0.96 |
-| ff_cold | 8 | 335.0 | 0.39 | 4.18 | 0.10 | 0.99 |
-| ff_cold | 9 | 330.5 | 0.38 | 4.14 | 0.08 | 0.97 |
-| ff_cold | 10 | 322.5 | 0.31 | 4.06 | 0.08 | 1.00 |
+| ss_hot | 1 | 551.6 | 1.55 | 3.19 | 0.80 | 1.00 |
+| ss_hot | 2 | 563.1 | 2.68 | 3.81 | 0.95 | 1.01 |
+| ss_hot | 3 | 316.1 | 1.95 | 2.69 | 0.70 | 0.99 |
+| ss_hot | 4 | 575.6 | 6.58 | 4.59 | 2.25 | 1.01 |
+| ss_hot | 5 | 316.4 | 1.97 | 2.73 | 0.70 | 0.98 |
+| ss_hot | 6 | 300.8 | 1.95 | 2.65 | 0.69 | 0.98 |
+| ss_hot | 7 | 319.5 | 1.99 | 2.63 | 0.71 | 0.99 |
+| ss_hot | 8 | 294.9 | 1.94 | 2.70 | 0.68 | 0.98 |
+| ss_hot | 9 | 301.8 | 1.99 | 2.64 | 0.68 | 0.98 |
+| ss_hot | 10 | 556.0 | 1.69 | 3.22 | 0.64 | 1.01 |
+| ff_cold | 1 | 317.9 | 0.18 | 3.92 | 0.12 | 0.97 |
+| ff_cold | 2 | 306.0 | 0.15 | 3.46 | 0.10 | 0.95 |
+| ff_cold | 3 | 335.2 | 0.22 | 3.53 | 0.17 | 0.98 |
+| ff_cold | 4 | 295.2 | 0.15 | 3.55 | 0.07 | 0.96 |
+| ff_cold | 5 | 324.8 | 0.23 | 3.02 | 0.15 | 0.96 |
+| ff_cold | 6 | 345.2 | 0.29 | 4.51 | 0.18 | 0.98 |
+| ff_cold | 7 | 335.2 | 0.25 | 3.65 | 0.17 | 0.95 |
+| ff_cold | 8 | 344.7 | 0.34 | 3.17 | 0.19 | 0.97 |
+| ff_cold | 9 | 345.6 | 0.34 | 4.03 | 0.15 | 0.95 |
+| ff_cold | 10 | 317.7 | 0.13 | 3.55 | 0.09 | 0.98 |
 
 ## Failures
 
-- ss_hot sample 6: 285.1 mV, below the 300 mV of row out_1pct_thd
+- ss_hot sample 8: 294.9 mV, below the 300 mV of row out_1pct_thd
+- ff_cold sample 4: 295.2 mV, below the 300 mV of row out_1pct_thd
