@@ -2,7 +2,7 @@
 .control
 
 * sweep out over src
-  ac lin 3001 40k 250k
+  ac lin 1051 40k 250k
   let m = db(v(out)/v(src))
 
 * find the peak, the -3 dB points and the attenuation

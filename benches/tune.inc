@@ -31,7 +31,7 @@ while tn_done = 0
   set tn_vs = "$&tn_v"
   setplot const
   alter Vtune dc = $tn_vs
-  ac dec 400 10k 1meg
+  ac dec 150 15k 500k
   let tn_m = db(v(out)/v(src))
 * Preset each measure before reading it, because a failed meas keeps its old value.
   let tn_pk = -1000

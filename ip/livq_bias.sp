@@ -16,17 +16,20 @@ XMN0E iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=
 XRW vdd vnw vss sky130_fd_pr__res_high_po W=0.35 L=1615
 XCW vnw vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100
 
-* vbs filter: 93 kOhm, 0.8 pF
-XRS iref vbs vss sky130_fd_pr__res_high_po W=0.35 L=100
-XCS vbs vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+* vbs filter: 1.5 MOhm, 20 pF (5 kHz)
+* A reference that follows the supply (1.67 uA/V) would otherwise move every NMOS copy, vg0 and the
+* follower's sink together. The capacitor is NMOS gate oxide, inverted at vbs, for its density.
+XRS iref vbs vss sky130_fd_pr__res_high_po W=0.35 L=1615
+XCS vss vbs vss vss sky130_fd_pr__nfet_g5v0d10v5 W=20 L=20 m=18 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * vba: 3 uA into a copy of the amplifier tails, filtered
 XMN1A nba vbs vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN1B nba vbs vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN1C nba vbs vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPA nba nba vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRA nba vba vdd sky130_fd_pr__res_high_po W=0.35 L=100
-XCA vba vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+* vba filter: 1.5 MOhm, 10 pF, so the tails' gates follow vdd at the ripple
+XRA nba vba vdd sky130_fd_pr__res_high_po W=0.35 L=1615
+XCA vba vdd sky130_fd_pr__cap_mim_m3_1 W=100 L=50
 
 * vbpc: a unit copy (XPU, XNU0, XNU1) plus 2 uA, so T4 keeps about three times T3's Vdsat
 XMN2A nbc vbs vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -36,8 +39,9 @@ XNU0 nu nu vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4 ad=1.45 as=1.45 pd=10.58
 XNU1 nbc nu vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * vbpc diode: W/L = 2/1, overdrive 4.5 x T3's
 XMPC nbc nbc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRC nbc vbpc vdd sky130_fd_pr__res_high_po W=0.35 L=100
-XCC vbpc vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+* vbpc filter: 1.5 MOhm, 10 pF, so the cascodes' gates follow vdd at the ripple
+XRC nbc vbpc vdd sky130_fd_pr__res_high_po W=0.35 L=1615
+XCC vbpc vdd sky130_fd_pr__cap_mim_m3_1 W=100 L=50
 
 * replica of livq_int at vg0, xr held at vds by the amplifier outside (gr)
 XTR1 xr vg0 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -50,11 +54,14 @@ XTR4 pr nbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=40 L=4 ad=11.6 as=11.6 pd=80.
 XCR gr vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100
 XCX xr vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100
 
-* vbp filter: 3.7 MOhm, 20 pF, as its noise enters all twelve PMOS sources
+* vbp filter: 0.93 MOhm, 80 pF, as its noise enters all twelve PMOS sources
+* vbp must follow vdd within about -65 dB at 100 kHz, because a PMOS source turns vbp - vdd into a current
+* that each resonator lifts by Q. The line's capacitance to quiet nets (vss, vnw, about 50 fF in the drawn
+* biquads) against XCP sets that, so XCP is large and R keeps the 74 us filter of the noise.
 * Draw XRA, XRC and XRP over an n-well on vdd and run their lines over vdd metal, so that each line
 * follows vdd and the PMOS sources carry no ripple current.
-XRP nbp vbp vdd sky130_fd_pr__res_high_po W=0.35 L=4000
-XCP vbp vdd sky130_fd_pr__cap_mim_m3_1 W=100 L=100
+XRP nbp vbp vdd sky130_fd_pr__res_high_po W=0.35 L=1000
+XCP vbp vdd sky130_fd_pr__cap_mim_m3_1 W=100 L=400
 
 * vg0 = vds + Vgs(MD): MD at a fixed 1 uA, body on its source (isolated p-well)
 * MD's current enters xr, so MNK takes it back at the PMOS diode to keep vbp at T1's current plus a bleed.
