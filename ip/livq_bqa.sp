@@ -17,14 +17,14 @@ XAV3 vds xv gv vdd vss vba vnw livq_ampv
 XAV4 vds xv gv vdd vss vba vnw livq_ampv
 
 * C1, C2: 10 um MIM units, bottom plates on vss, node totals 1.0507 x B's
-XC1 out vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=88
-XC1T out vss sky130_fd_pr__cap_mim_m3_1 W=10 L=4.93
-XC2 v2 vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=108
-XC2T v2 vss sky130_fd_pr__cap_mim_m3_1 W=10 L=3.21
+XC1 out vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=89
+XC1T out vss sky130_fd_pr__cap_mim_m3_1 W=10 L=2.39
+XC2 v2 vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=109
+XC2T v2 vss sky130_fd_pr__cap_mim_m3_1 W=10 L=1.13
 
 * Cq: MIM near C/Q plus four T1-size MOS units for the oxide share of the lag
 XCQ out x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=6
-XCQT out x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=7.00
+XCQT out x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=8.10
 XCQMA x2 out x2 vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCQMB x2 out x2 vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCQMC x2 out x2 vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -32,6 +32,6 @@ XCQMD x2 out x2 vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.
 
 * Cin: peak gain Cin/Cq' = 1/g_buf
 XCI in x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=5
-XCIT in x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=5.24
+XCIT in x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=6.20
 
 .ends livq_bqa

@@ -7,8 +7,8 @@ import klayout.db as db
 
 # MIM units and trim lengths (um) of each biquad, as in its cell
 CAPACITORS = {
-    "livq_bqa": {"c1": (88, 4.93), "c2": (108, 3.21), "cq": (6, 7.00), "cin": (5, 5.24)},
-    "livq_bqb": {"c1": (94, 1.23), "c2": (102, 9.19), "cq": (6, 4.30), "cin": (10, 4.80)},
+    "livq_bqa": {"c1": (89, 2.39), "c2": (109, 1.13), "cq": (6, 8.10), "cin": (5, 6.20)},
+    "livq_bqb": {"c1": (94, 8.09), "c2": (103, 7.16), "cq": (6, 5.39), "cin": (10, 6.56)},
 }
 
 # GDS layers of sky130A
@@ -59,9 +59,12 @@ MARGIN = 0.30           # diffusion to the edge of a row's box: half of diff/tap
 UNIT = 10.0             # cap_mim_m3_1 unit, W = L = 10
 CAPM_M3 = 0.20          # capm.3 (0.14)
 CAPM_VIA3 = 0.20        # capm.4 (0.14)
-VIA3_PITCH = 1.0        # top plate cuts
 PLATE_SPACE = 1.60      # capm.2b (1.2), capm.2a (0.84), met3 of another plate (Magic's capm.11, 1.34)
 PITCH = UNIT + 2 * CAPM_M3 + PLATE_SPACE
+ROW_LINE = 0.30         # met4 line along a row's top edge, m4.1, beside the plates and not over them
+SHIELD = 0.70           # met4 shield between rows, 0.35 from each row line (m4.2, 0.3)
+TAB = 0.33              # met4 tab from a row line to a via3, m4.3 about the cut
+TAB_X = (-3.0, 3.0)     # tabs off the centre, clear of the met3 straps between rows
 
 GRID = 0.005
 
@@ -304,19 +307,20 @@ def amp(cell, x, y, big):
     tail_row = (["vba"], [t, "vdd"], [(10, 4, ["vdd", t, "vdd"] if big else ["vdd", t], ["vba"] * (2 if big else 1))])
     tail, rows_t = stack(cell, left, mirror.top + RING_GAP, True, [tail_row])
 
-    # Draw the pair in a well of its own on vnw, common-centroid, with a dummy at each end of a row. A dummy's
-    # gate is on vdd, so it is off, and its diffusion stays on t.
+    # Draw the pair in a well of its own on vnw, common-centroid, with a dummy at each end of a row. Each dummy
+    # is its own island with every terminal on vnw, so it is off, couples no vdd into the well and adds no
+    # junction to t.
     rows = []
+    width, length = (20, 10) if big else (10, 4)
+    dummy = (width, length, ["vnw", "vnw"], ["vnw"])
     if big:
         for a, b, p, q in ((ip, im, d1, out), (im, ip, out, d1), (im, ip, out, d1), (ip, im, d1, out)):
-            gates = ["vdd", a, a, b, b, a, a, b, b, a, a, "vdd"]
-            strips = [t, t, p, t, q, t, p, t, q, t, p, t, t]
-            rows.append(([ip, t, "vdd"], [im, d1, out], [(20, 10, strips, gates)]))
+            pair = (width, length, [t, p, t, q, t, p, t, q, t, p, t], [a, a, b, b, a, a, b, b, a, a])
+            rows.append(([ip, t, "vnw"], [im, d1, out], [dummy, pair, dummy]))
     else:
         for a, b, p, q in ((ip, im, d1, out), (im, ip, out, d1)):
-            gates = ["vdd", a, a, b, b, "vdd"]
-            strips = [t, t, p, t, q, t, t]
-            rows.append(([ip, d1, "vdd"], [im, t, out], [(10, 4, strips, gates)]))
+            pair = (width, length, [t, p, t, q, t], [a, a, b, b])
+            rows.append(([ip, d1, "vnw"], [im, t, out], [dummy, pair, dummy]))
     well, rows_p = stack(cell, left, tail.top + WELL_GAP, True, rows)
 
     # join the rows on the trunks
@@ -333,26 +337,32 @@ def amp(cell, x, y, big):
     # lay the compensation capacitor over the pair
     size = 50 if big else 25
     cx, cy = left + 2.0 + size / 2, well.top - 2.0 - size / 2
-    mim(cell, cx, cy, size, size, (cx - size / 2, cy - 0.5, cx + size / 2, cy + 0.5))
+    via_x = cx - size / 2 + CAPM_VIA3 + 0.1
+    mim(cell, cx, cy, size, size, [(via_x, cy)])
     rect(cell, METAL[3], trunks["vss"] - 0.25, cy - 1.0, cx - size / 2, cy + 1.0)
-    wire(cell, 4, 1.0, [(trunks[out], cy), (cx, cy)])
+    wire(cell, 4, 1.0, [(trunks[out], cy), (via_x, cy)])
     via(cell, trunks[out], cy, 3, 4)
     return {net: trunks[net] for net in (ip, im, out, "vba", "vnw", "vdd", "vss")}, box
 
 
-def mim(cell, cx, cy, width, length, top):
-    """One cap_mim_m3_1 centred on (cx, cy); met4 contacts its top plate within top (x1, y1, x2, y2).
+def mim(cell, cx, cy, width, length, vias):
+    """One cap_mim_m3_1 centred on (cx, cy), its top plate reached by a via3 at each (x, y) in vias.
 
-    Magic counts met4 over capm as met4 over the met3 bottom plate (9 fF on a 10 um unit), so the top plate is
-    contacted along a strip rather than all over.
+    Magic books met4 over capm as met4 over the met3 bottom plate (0.15 fF/um2), although the top plate shields
+    it in silicon. So met4 touches a plate only in the pad of each via, and the wires that reach the pads run
+    beside the plate. The extraction then holds no such capacitance, and the unit counts are trimmed against
+    its node totals as they stand.
     """
     x1, y1, x2, y2 = cx - width / 2, cy - length / 2, cx + width / 2, cy + length / 2
     rect(cell, CAPM, x1, y1, x2, y2)
     rect(cell, METAL[3], x1 - CAPM_M3, y1 - CAPM_M3, x2 + CAPM_M3, y2 + CAPM_M3)
-    t1, u1, t2, u2 = top
-    rect(cell, METAL[4], t1, u1, t2, u2)
-    cuts(cell, CUT[3], 0.2, VIA3_PITCH - 0.2, max(t1, x1 + CAPM_VIA3), max(u1, y1 + CAPM_VIA3),
-         min(t2, x2 - CAPM_VIA3), min(u2, y2 - CAPM_VIA3), 0.0)
+    half, pad = 0.1, 0.1 + CUT_RULES[3][3]
+    for x, y in vias:
+        inset = CAPM_VIA3 - GRID / 2
+        assert x1 + inset <= x - half and x + half <= x2 - inset, "via3 outside capm.4"
+        assert y1 + inset <= y - half and y + half <= y2 - inset, "via3 outside capm.4"
+        rect(cell, CUT[3], x - half, y - half, x + half, y + half)
+        rect(cell, METAL[4], x - pad, y - pad, x + pad, y + pad)
 
 
 def mim_array(cell, x, y, columns, c1, c2, cq, cin):
@@ -401,12 +411,17 @@ def mim_array(cell, x, y, columns, c1, c2, cq, cin):
     for r in range(-rows - 1, rows + 2):
         for c in range(-half - 1, half + 2):
             cx, cy = centre(r, c)
-            # Contact a unit along the row strip, a dummy up into the shield above its row.
+            # Reach a unit's top edge from its row line in two tabs, a dummy down from the shield below its row.
+            length = lengths.get(plan.get((r, c)), UNIT)
             if (r, c) in plan:
-                contact = (cx - UNIT / 2, cy - 1.0, cx + UNIT / 2, cy + 1.0)
+                top_edge = cy + length / 2
+                vias = [(cx + dx, top_edge - CAPM_VIA3 - 0.1) for dx in TAB_X]
+                for vx, vy in vias:
+                    rect(cell, METAL[4], vx - TAB / 2, vy, vx + TAB / 2, cy + UNIT / 2 + ROW_LINE / 2)
             else:
-                contact = (cx - 4.6, cy + 2.0, cx - 2.6, cy + pitch / 2)
-            mim(cell, cx, cy, UNIT, lengths.get(plan.get((r, c)), UNIT), contact)
+                vias = [(cx - 3.6, cy - 4.7 + n) for n in range(3)]
+                rect(cell, METAL[4], cx - 4.6, cy - pitch / 2, cx - 2.6, cy - 2.0)
+            mim(cell, cx, cy, UNIT, length, vias)
             for dr, dc in ((0, 1), (1, 0)):
                 other = (r + dr, c + dc)
                 if abs(other[0]) <= rows + 1 and abs(other[1]) <= half + 1 and bottom(other) == bottom((r, c)):
@@ -423,7 +438,7 @@ def mim_array(cell, x, y, columns, c1, c2, cq, cin):
     for c in (-half - 1, half + 1):
         rect(cell, METAL[3], centre(0, c)[0] - 1.0, y0 - 1.5, centre(0, c)[0] + 1.0, y1 + 1.5)
     for gap in [y0 + pitch * n for n in range(2 * rows + 4)]:
-        rect(cell, METAL[4], x0 + 0.4, gap - 0.4, x1 - 0.4, gap + 0.4)
+        rect(cell, METAL[4], x0 + 0.4, gap - SHIELD / 2, x1 - 0.4, gap + SHIELD / 2)
         for c in (-half - 1, half + 1):
             via(cell, centre(0, c)[0], gap, 3, 4, 0.8)
 
@@ -432,8 +447,10 @@ def mim_array(cell, x, y, columns, c1, c2, cq, cin):
     for r in range(-rows, rows + 1):
         net = "in" if r == 0 else "out" if abs(r) % 2 else "v2"
         cy = centre(r, 0)[1]
-        wire(cell, 4, 2.0, [(buses[net], cy), (centre(r, -half - 1 if net == "v2" else half + 1)[0], cy)])
-        via(cell, buses[net], cy, 4, 5, 1.6)
+        line = cy + UNIT / 2 + ROW_LINE / 2
+        end = centre(r, -half)[0] - UNIT / 2 if net == "v2" else centre(r, half)[0] + UNIT / 2
+        wire(cell, 4, ROW_LINE, [(buses[net], line), (end, line)])
+        via(cell, buses[net], line, 4, 5, 1.6)
     for net, bx in buses.items():
         wire(cell, 5, 1.6, [(bx, y0 - 4.0), (bx, y1 + 4.0)])
 
@@ -503,8 +520,11 @@ def biquad(layout, name, capacitors):
 
     # place the inverter's amplifiers below the core, with a gap for its bias trunks
     step = small_box.width() + 1.6
-    av_x = [n_ring.left - 2.0, n_ring.left - 2.0 + step, n_ring.right - 2 * step + 3.6, n_ring.right - step + 3.6]
-    av_pins = [{net: place(top, small, x, base)(px) for net, px in pins_v.items()} for x in av_x]
+    av_x = [n_ring.left - 4.5, n_ring.left - 4.5 + step, n_ring.right - 2 * step + 6.1, n_ring.right - step + 6.1]
+    av_pins = []
+    for x in av_x:
+        placed = place(top, small, x, base)
+        av_pins.append({net: placed(px) for net, px in pins_v.items()})
     gap = av_x[1] + small_box.width() + 1.5
 
     # place A2

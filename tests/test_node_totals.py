@@ -63,3 +63,19 @@ def test_netlist_without_labels_fails(tmp_path):
     path.write_text(A.read_text().replace(" x2 ", " net_12_5 "))
     with pytest.raises(ValueError):
         nt.totals(nt.capacitors(path), 0.0)
+
+
+def test_totals_with_and_without_the_strip(tmp_path):
+    # Magic booked the former 2 um met4 strip over each unit as 3.02 fF from top plate to bottom plate.
+    print("node totals of the small biquad with and without the contact strip")
+    strip = 3.02e-15
+    with_strip = tmp_path / "strip.spice"
+    with_strip.write_text(A.read_text().replace(".ends", "Cs0 out vss 6.04f\nCs1 v2 vss 3.02f\nCs2 out x2 3.02f\n"
+                                                          "Cs3 in x2 1.51f\n.ends"))
+    plain = nt.totals(nt.capacitors(A), 0.0)
+    drawn = nt.totals(nt.capacitors(with_strip), 0.0)
+    print(f"out {plain['out'] * 1e15:.2f} fF without, {drawn['out'] * 1e15:.2f} fF with")
+    assert drawn["out"] - plain["out"] == pytest.approx(3 * strip)
+    assert drawn["v2"] - plain["v2"] == pytest.approx(strip)
+    assert drawn["cq_eff"] - plain["cq_eff"] == pytest.approx(strip)
+    assert drawn["cin"] - plain["cin"] == pytest.approx(strip / 2)

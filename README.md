@@ -29,7 +29,7 @@ through a 1.5 MOhm, 20 pF filter. Their input pairs sit in n-wells on vnw, a fil
 on the supply reaches neither the drains nor the integrators' current inputs, and a fast power-up pumps no
 bias line.
 
-Both biquads are drawn by one script (`layout/biquad.py`, each 442 um x 311 um) and checked in KLayout's and
+Both biquads are drawn by one script (`layout/biquad.py`, each 445 um x 311 um) and checked in KLayout's and
 Magic's DRC and by Magic and netgen's LVS (`signoff/bqa.toml`, `signoff/bqb.toml`). Their extractions (C only)
 are what the filter's benches simulate, and each biquad's unit counts are trimmed so that its node totals,
 read from the extractions, hold the stagger ratio (`layout/node_totals.py`).

@@ -172,18 +172,41 @@ Cq up to 0.56 to 0.82 V peak on v1.
 ## Layout of the biquads (layout/biquad.py)
 
 One function draws both biquads, and the unit counts and trim lengths of each are set at the top of the
-script, as in its cell. Each biquad is 440 um x 309 um (136,040 um^2).
+script, as in its cell. Each biquad is 445 um x 311 um (138,300 um^2, `signoff run signoff/bqa.toml`).
 
 C1, C2, Cq and Cin are drawn common-centroid from one 10 um MIM unit, in a ring of dummies. Rows of top plates
 on out (C1, Cq) alternate with rows on v2 (C2) about a middle row of Cin, with vss shields in met4 between
 rows, so out and v2 never face. Cq and Cin sit in the middle, where their x2 bottom plates join, and the v2
 bus runs on the far side of the array from out.
 
-Each amplifier's input pair sits in an n-well of its own, tapped to the tail node t, and its tail devices in a
-second n-well on vdd, 2.7 um away. livq_amp's pair is four rows of cross-coupled fingers (W = 20 um) and
-livq_ampv's two rows (W = 10 um), each row common-centroid with a dummy at both ends. A dummy's gate is on its
-rail (vdd for PMOS, vss for NMOS) and its diffusion on the potential of its well, so the pair's dummies keep
-their diffusion on t. Diffusion at vdd in a well on t would forward-bias the junction.
+A row's top plates are joined by a 0.3 um met4 line that runs beside the plates along the row's top edge.
+Each unit reaches it by two tabs 3 um off its centre, each ending in one via3 0.2 um inside the plate. Magic
+books met4 over a MIM top plate as met4 over the met3 bottom plate, although in silicon the top plate shields
+it. The former contact, a 2 um met4 strip across every unit, was booked at 3.02 fF a unit. The tabs leave
+0.31 um^2 of met4 over a unit, which Magic books at 0.05 fF. The drawing was changed rather than the totals,
+so the extraction that the benches simulate holds no such capacitance, and the unit counts are trimmed
+against it. In biquad A's extraction (`signoff run signoff/bqa.toml`, the former drawing and this one) the
+wiring on out fell from 588 to 421 fF and on v2 from 552 to 389 fF, with one more unit on each. A dummy's top plate
+is tied down to the shield below its row, and both of its plates are on vss. A compensation capacitor of
+livq_amp or livq_ampv is reached by one via3 at its left edge.
+
+Each amplifier's input pair sits in an n-well of its own on vnw, the filtered supply, and its tail devices in
+a second n-well on vdd, 2.7 um away. livq_amp's pair is four rows of W = 20 um fingers. Each row holds ip
+and im in the order a a b b a a b b a a, so each row is common-centroid on its own, and the second and third
+rows swap ip and im. livq_ampv's pair is two rows of W = 10 um fingers in the order a a b b, the second row
+with ip and im swapped. One such row is not common-centroid, and the two rows together are.
+
+Each row of a pair has a dummy finger of the pair's size at both ends, on its own diffusion island 0.32 um
+from the pair's. Its gate, source, drain and body are all on vnw, so it is off, couples no vdd into the well
+and adds no junction to the tail node t. The cells list each dummy as its own instance with its own junction
+areas (eight in livq_amp, four in livq_ampv). Magic books all of vnw's p+ area on one dummy (432 um^2 in
+biquad A), a junction with both sides on vnw that carries nothing. The tail node t of each livq_amp has
+150.3 um^2 of junction in that extraction, where the former drawing, with the dummies' diffusion on t, had
+363.4 um^2.
+
+A1 and A2 are livq_amp, A1 turned so that its pins face the core. The inverter's four livq_ampv are placed
+once each in a row below the core, with a gap between the second and third for the core's bias trunks.
+LVS of biquad A then matches 112 devices (`signoff run signoff/bqa.toml`).
 
 The inner nets (x1, g1, vi, xv, gv, v2, x2, g2) are labelled on their m3 trunks, so that benches can reach
 them in the extracted netlists.
@@ -198,28 +221,36 @@ equal in both biquads (block benches at tt), biquad B's input on A's output, and
 
 The loop lag is not a ratio. It is G times the delay of the regulating loops plus gate-oxide feedthrough,
 the same capacitance in both biquads at one G, so Cq itself cannot follow 1.0507. The damping that Q and
-the peak gains see is Cq less the lag, and that part holds the ratio. The lag is 1.12 pF at tt, read from
-biquad A extracted (bqa bench, Cq less Cin/(peak gain)), where the totals give Q = 23.35 pF/1.153 pF = 20.26
-against 20.27 simulated. Cin then follows the peak gains, Cin_A = Cq'_A/g_buf and Cin_B = 2.0012 Cq'_B, so
-Cin_A/Cin_B is 1.0507/(2.0012 g_buf) = 0.5277.
+the peak gains see is Cq less the lag, and that part holds the ratio. The lag is 0.953 pF at tt, read from
+biquad A extracted (bqa bench, Cq less Cin g_buf 10^(-peak/20)). The extraction without the contact strip
+gives 0.9526 pF, and the one with it gave 0.9533 pF. Cin then follows the peak gains, Cin_A = Cq'_A/g_buf
+and Cin_B = 2.0012 Cq'_B, so Cin_A/Cin_B is 1.0507/(2.0012 g_buf) = 0.5277.
 
-Node totals at tt from the extracted netlists (C only) of `signoff run signoff/bqa.toml --only pex` and
-`signoff run signoff/bqb.toml --only pex` at this commit, read by `python3 layout/node_totals.py`:
+Node totals at tt from the extracted netlists (C only) of `signoff run signoff/bqa.toml` and
+`signoff run signoff/bqb.toml` at this commit, read by `python3 layout/node_totals.py`:
 
 | node | A (pF) | B (pF) | A/B | target | error |
 |---|---|---|---|---|---|
-| out | 23.6097 | 22.4694 | 1.05075 | 1.0507 | +0.005% |
-| v2 | 23.0961 | 21.9821 | 1.05068 | 1.0507 | -0.002% |
-| Cq, out to x2 | 2.2726 | 2.2168 | 1.02517 | | |
-| Cq less the lag | 1.1526 | 1.0968 | 1.05088 | 1.0507 | +0.017% |
-| Cin, in to x2 | 1.1593 | 2.1970 | 0.52769 | 0.52767 | +0.003% |
+| out | 23.6076 | 22.4680 | 1.05072 | 1.0507 | +0.002% |
+| v2 | 23.0964 | 21.9817 | 1.05071 | 1.0507 | +0.001% |
+| Cq, out to x2 | 2.0971 | 2.0419 | 1.02702 | | |
+| Cq less the lag | 1.1441 | 1.0889 | 1.05067 | 1.0507 | -0.003% |
+| Cin, in to x2 | 1.1648 | 2.2074 | 0.52769 | 0.52767 | +0.003% |
 
-The unit counts behind them are C1 87 + 6.43 um, C2 108 + 3.21 um, Cq 7 + 5.61 um and Cin 5 + 5.24 um for A,
-and C1 93 + 2.50 um, C2 102 + 9.19 um, Cq 7 + 2.88 um and Cin 10 + 4.80 um for B (units of 10 um x 10 um, then
-a trim of W = 10 um and the length given). At tt the extracted biquads alone give Q 20.27 and +0.04 dB for A
-(bqa bench) and Q 20.25 and +5.99 dB for B (bqb bench). In the tuned filter f_B/f_A is 1.0514, with a
-bandwidth of 7.02 kHz and a peak of +0.06 dB (`signoff sim signoff/livq.toml blk_biquads --corner tt` and
-`ac --corner tt`, both biquads extracted, the rest schematic).
+The unit counts behind them are C1 89 + 2.39 um, C2 109 + 1.13 um, Cq 6 + 8.10 um and Cin 5 + 6.20 um for A,
+and C1 94 + 8.09 um, C2 103 + 7.16 um, Cq 6 + 5.39 um and Cin 10 + 6.56 um for B (units of 10 um x 10 um, then
+a trim of W = 10 um and the length given). A's out and v2 totals were set back to those of the drawing with
+the strip, so the untuned centre stays where it was, and its Cq so that A's Q is 20.2. With the strip drawn
+and the former counts, the same runs gave out 23.6074 and 22.4722 pF, v2 23.0961 and 21.9821 pF, and the
+strip made 1.1% of out and 1.4% of v2 that silicon does not have. Drawn without the strip and with the former
+counts, biquad A's totals were out 23.3948 pF, v2 22.9323 pF and Cq 2.0746 pF, and out's ratio was 0.18% off.
+
+At tt the extracted biquads alone give Q 20.20 and +0.11 dB for A at 97.59 kHz (bqa bench) and Q 20.31 and
++6.12 dB for B at 102.54 kHz (bqb bench), against Q 20.31 and 20.42 with the strip and the former counts.
+In the tuned filter at tt, both biquads extracted and the rest schematic (`signoff sim signoff/livq.toml ac
+blk_biquads --corner tt --samples 0`), the centre is 100.03 kHz at vtune 0.315 V, the bandwidth 7.06 kHz,
+the peak -0.03 dB and f_B/f_A 1.0515. The drawing with the strip and the former counts gave 100.03 kHz,
+7.04 kHz, -0.04 dB and 1.0514 in the same run.
 
 ## Benches (benches/)
 
