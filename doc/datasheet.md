@@ -14,7 +14,7 @@ on-chip or off-chip tuning loop can hold it at 100 kHz over process, supply and 
 - Output noise 418 to 532 uV rms (1 kHz to 1 MHz), 1% THD at 314 to 558 mV rms
 - Supply ripple at the centre reaches the output 21 to 44 dB down
 - 237 uA from 3.3 V, reference current included
-- Both biquads drawn and extracted (each 442 um x 311 um)
+- Both biquads drawn and extracted (each 445 um x 311 um)
 
 ## Pins
 
@@ -173,7 +173,7 @@ than ngspice on the transistors in Icarus and 2260 times faster in Verilator (`d
 ### Supply current and area
 
 The supply current is 236.8 uA at 3.3 V and 27 C, idle and tuned, with the 5 uA reference (row
-supply_current). Each biquad is 442 um x 311 um (below), and the bias cell and follower add little, so an
+supply_current). Each biquad is 445 um x 311 um (below), and the bias cell and follower add little, so an
 estimate for the whole filter is 0.3 mm2 (not drawn).
 
 ### Mismatch
