@@ -41,13 +41,13 @@ Vq_i2a vq_i2a vh dc 0 ac 0
 XI_i2a in_i2a x_i2a out_i2a g_i2a vdd 0 vbp vbpc vbl livq_int
 XA_i2a xr x_i2a g_i2a vdd 0 vba vnw livq_amp
 XCQ_i2a vq_i2a x_i2a sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=6
-XCQT_i2a vq_i2a x_i2a sky130_fd_pr__cap_mim_m3_1 W=10 L=7.00
+XCQT_i2a vq_i2a x_i2a sky130_fd_pr__cap_mim_m3_1 W=10 L=8.10
 XCQMA_i2a x_i2a vq_i2a x_i2a 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCQMB_i2a x_i2a vq_i2a x_i2a 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCQMC_i2a x_i2a vq_i2a x_i2a 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCQMD_i2a x_i2a vq_i2a x_i2a 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCI_i2a vq_i2a x_i2a sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=5
-XCIT_i2a vq_i2a x_i2a sky130_fd_pr__cap_mim_m3_1 W=10 L=5.24
+XCIT_i2a vq_i2a x_i2a sky130_fd_pr__cap_mim_m3_1 W=10 L=6.20
 CWX_i2a x_i2a 0 280f
 CWG_i2a g_i2a 0 148f
 CKG_i2a x_i2a g_i2a 46f
@@ -60,13 +60,13 @@ Vq_i2b vq_i2b vh dc 0 ac 0
 XI_i2b in_i2b x_i2b out_i2b g_i2b vdd 0 vbp vbpc vbl livq_int
 XA_i2b xr x_i2b g_i2b vdd 0 vba vnw livq_amp
 XCQ_i2b vq_i2b x_i2b sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=6
-XCQT_i2b vq_i2b x_i2b sky130_fd_pr__cap_mim_m3_1 W=10 L=4.30
+XCQT_i2b vq_i2b x_i2b sky130_fd_pr__cap_mim_m3_1 W=10 L=5.39
 XCQMA_i2b x_i2b vq_i2b x_i2b 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCQMB_i2b x_i2b vq_i2b x_i2b 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCQMC_i2b x_i2b vq_i2b x_i2b 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCQMD_i2b x_i2b vq_i2b x_i2b 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCI_i2b vq_i2b x_i2b sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=10
-XCIT_i2b vq_i2b x_i2b sky130_fd_pr__cap_mim_m3_1 W=10 L=4.80
+XCIT_i2b vq_i2b x_i2b sky130_fd_pr__cap_mim_m3_1 W=10 L=6.56
 CWX_i2b x_i2b 0 280f
 CWG_i2b g_i2b 0 148f
 CKG_i2b x_i2b g_i2b 46f

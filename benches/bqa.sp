@@ -18,7 +18,7 @@ XDUT in out vdd 0 xr vbp vbpc vba vbl vnw livq_bqa
 
 * load: biquad B's input capacitor into its held drain
 XCL out xl sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=10
-XCLT out xl sky130_fd_pr__cap_mim_m3_1 W=10 L=4.80
+XCLT out xl sky130_fd_pr__cap_mim_m3_1 W=10 L=6.56
 Exl xl 0 vds 0 1
 
 * tune to A's centre

@@ -209,7 +209,7 @@ def main():
     # the model in both simulators
     from model import run as model_run
     say("model: Icarus and Verilator")
-    fig = model_run.both(params, folder / "model")["icarus"]
+    fig = model_run.both(params, folder / "model")["verilator"]
     bw_err = 100 * abs(fig["bw_khz"] / tr["bw_khz"] - 1)
 
     print(f"bw_khz_tr = {tr['bw_khz']:.5g}")

@@ -466,7 +466,9 @@ def mim_array(cell, x, y, columns, c1, c2, cq, cin):
 # Placement of a biquad
 
 COLUMNS = 29                # of the capacitor array, about as wide as the circuits below it
-BIAS = ["vss", "vdd", "vds", "vba", "vnw", "vbp", "vbpc", "vbl"]
+# Lines held to vss run below vdd and lines that follow vdd above it, so that no bias line runs beside a line
+# of the other reference (vbp beside vnw put 14 fF of vss-held load on vbp, a supply-rejection path).
+BIAS = ["vss", "vds", "vbl", "vnw", "vdd", "vbp", "vbpc", "vba"]
 LINE = 1.0                  # m4 lines between blocks
 
 

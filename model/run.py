@@ -26,6 +26,7 @@ SINE_START, SINE_STOP, SINE_STEP = 0.8e-3, 1.0e-3, 0.2e-6
 IM3_F1, IM3_F2, IM3_RMS = 98.5e3, 101.5e3, 0.150
 IM3_START, IM3_STOP, IM3_STEP = 1e-3, 3e-3, 0.5e-6
 NOISE_START, NOISE_STOP = 0.5e-3, 80.5e-3   # one record's rms spreads about 2% (1 sigma)
+NOISE_CHECK_STOP = 10.5e-3      # Icarus's noise record, against the same span of Verilator's
 NOISE_LO, NOISE_HI = 1e3, 1e6
 NOISE_SEED = 1
 AGREE_DB = 0.1
@@ -198,11 +199,16 @@ def two_tone(sim, params, vtune, dt=DT):
 
 
 def noise(sim, params, vtune, dt=DT, tstop=NOISE_STOP, seed=NOISE_SEED):
+    """Rms over the whole record, and over its first NOISE_CHECK_STOP, which both simulators run."""
     record = sim.run(params, vtune, "noise", tstop, tstart=NOISE_START, decim=1, seed=seed, dt=dt)
-    return measure.noise_rms(record.samples, record.step, NOISE_LO, NOISE_HI)
+    span = int(round((NOISE_CHECK_STOP - NOISE_START) / record.step))
+    if len(record.samples) < span:
+        raise ModelError(f"the noise record ({len(record.samples)} samples) is shorter than the checked span")
+    whole = measure.noise_rms(record.samples, record.step, NOISE_LO, NOISE_HI)
+    return whole, measure.noise_rms(record.samples[:span], record.step, NOISE_LO, NOISE_HI)
 
 
-def figures(simulator, params, work, dt=DT):
+def figures(simulator, params, work, dt=DT, noise_stop=NOISE_STOP):
     """The model's figure set for one parameter file, from one simulator."""
     sim = simulator if isinstance(simulator, Simulator) else Simulator(simulator, work)
     start = time.time()
@@ -212,8 +218,9 @@ def figures(simulator, params, work, dt=DT):
     out_rms, trials, failures = out_at_thd(sim, params, vtune, dt)
     im3_dbc = two_tone(sim, params, vtune, dt)
     log(f"  im3: {im3_dbc:.2f} dBc")
-    vn = noise(sim, params, vtune, dt)
-    log(f"  noise: {1e6 * vn:.2f} uV rms, {NOISE_LO:g} to {NOISE_HI:g} Hz")
+    vn, vn_check = noise(sim, params, vtune, dt, tstop=noise_stop)
+    log(f"  noise: {1e6 * vn:.2f} uV rms, {NOISE_LO:g} to {NOISE_HI:g} Hz, {1e6 * vn_check:.2f} uV rms over "
+        f"the first {1e3 * (NOISE_CHECK_STOP - NOISE_START):g} ms")
     result = {
         "f0_khz": tuned["f0_hz"] / 1e3,
         "bw_khz": tuned["bw_hz"] / 1e3,
@@ -223,6 +230,7 @@ def figures(simulator, params, work, dt=DT):
         "vn_uv": vn * 1e6,
         "dr_db": 20 * math.log10(out_rms / vn),
         "im3_dbc": im3_dbc,
+        "vn_check_uv": vn_check * 1e6,
         "tune_runs": history,
         "thd_trials": trials,
         "thd_failures": failures,
@@ -241,10 +249,20 @@ def difference_db(name, a, b):
     return abs(20 * math.log10(a / b))
 
 
+def agreed(result):
+    """The figures the two simulators are held to: noise and range over the span both of them run."""
+    fig = {name: result[name] for name in FIGURES}
+    fig["vn_uv"] = result["vn_check_uv"]
+    fig["dr_db"] = 20 * math.log10(result["out_mv"] / result["vn_check_uv"]) + 60
+    return fig
+
+
 def both(params, work, dt=DT):
-    """Figures from Icarus and from Verilator; raises ModelError if any differs by more than 0.1 dB."""
-    results = {name: figures(name, params, work, dt) for name in SIMULATORS}
-    icarus, verilator = results["icarus"], results["verilator"]
+    """Verilator's figures, and Icarus's on a shorter noise record; raises ModelError if any figure the two
+    share differs by more than 0.1 dB."""
+    results = {"verilator": figures("verilator", params, work, dt),
+               "icarus": figures("icarus", params, work, dt, noise_stop=NOISE_CHECK_STOP)}
+    icarus, verilator = agreed(results["icarus"]), agreed(results["verilator"])
     worse = {}
     for name in FIGURES:
         d = difference_db(name, icarus[name], verilator[name])
@@ -264,7 +282,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.simulator == "both":
-            result = both(args.params, args.work, args.dt)["icarus"]
+            result = both(args.params, args.work, args.dt)["verilator"]
         else:
             result = figures(args.simulator, args.params, args.work, args.dt)
     except ModelError as exc:

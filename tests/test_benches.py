@@ -492,6 +492,31 @@ def test_rejection_max_ignores_the_band_below_10_khz(tmp_path, low, high):
     assert abs(num(fig, "max_hz") / 100e3 - 1) < 0.02
 
 
+def test_rejection_band_peak_at_the_centre(tmp_path):
+    fig, _ = run_deck("rejection_known.sp", tmp_path)
+    assert abs(num(fig, "band_db") + 20.0) < 0.05
+    assert abs(num(fig, "band_hz") / 100e3 - 1) < 0.002
+
+
+@pytest.mark.parametrize("f0, edge", [(110e3, 103.5e3), (90e3, 96.5e3)])
+def test_rejection_band_takes_the_edge_nearer_a_resonance_outside(tmp_path, f0, edge):
+    # resonance outside the band: the largest in-band gain sits at the near edge, below the -20 dB peak
+    fig, _ = run_deck("rejection_known.sp", tmp_path, edits=[
+        ("{2*3.14159265358979*1e-9*1e5}", f"{{2*3.14159265358979*1e-9*{f0:g}}}"),
+        ("{2*3.14159265358979*1e-9*1e4}", f"{{2*3.14159265358979*1e-9*{f0 / 10:g}}}")])
+    x = 10 * (edge / f0 - f0 / edge)
+    expect = 20 * math.log10(0.1 / math.sqrt(1 + x * x))
+    assert abs(num(fig, "band_db") - expect) < 0.1
+    assert num(fig, "band_db") < -21
+    assert abs(num(fig, "band_hz") - edge) < 1
+    assert abs(num(fig, "max_db") + 20.0) < 0.1
+
+
+def test_rejection_without_a_band_prints_nothing(tmp_path):
+    fig, _ = run_deck("rejection_known.sp", tmp_path, edits=[("set rj_lo = 96.5e3\n", "")])
+    assert "band_db" not in fig and "centre_db" not in fig
+
+
 def test_rejection_missing_output_fails(tmp_path):
     fig, out = run_deck("rejection_known.sp", tmp_path, edits=[("Eo out 0 v1 0 1", "Eo outx 0 v1 0 1")])
-    assert "centre_db" not in fig and "max_db" not in fig
+    assert "centre_db" not in fig and "max_db" not in fig and "band_db" not in fig

@@ -327,14 +327,7 @@ def test_buf_noiseless_output_fails_the_deck(tmp_path):
 
 # --- the jigs stay in step with the biquads ------------------------------------------------------------------
 
-STALE_JIG = pytest.mark.xfail(reason="the biquads' Cq and Cin trims were retrimmed once the array's top-plate strip "
-                                     "left the extraction (A: Cq 6 + 8.10 um, Cin 5 + 6.20 um; B: Cq 6 + 5.39 um, "
-                                     "Cin 10 + 6.56 um), and benches/blk_int.sp's jigs still carry the former ones",
-                              strict=True)
-
-
-@pytest.mark.parametrize("jig, cell", [pytest.param("i2a", "livq_bqa.sp", marks=STALE_JIG),
-                                       pytest.param("i2b", "livq_bqb.sp", marks=STALE_JIG)])
+@pytest.mark.parametrize("jig, cell", [("i2a", "livq_bqa.sp"), ("i2b", "livq_bqb.sp")])
 def test_int_jig_carries_the_biquad_current_inputs(jig, cell):
     biquad = (ROOT / "ip" / cell).read_text()
     bench = (ROOT / "benches" / "blk_int.sp").read_text()

@@ -472,9 +472,11 @@ def test_filter_matches_the_analytic_cascade(verilator, progress):
 def test_noise_matches_the_analytic_integral(verilator, progress):
     progress("typical output noise, 80 ms record, against the analytic integral")
     p = at_vtune(read_params(TYPICAL), VT_TYPICAL)
-    vn = run.noise(verilator, TYPICAL, VT_TYPICAL)
-    # one record's rms has a spread of about 2% (7 kHz of noise bandwidth over 80 ms)
+    vn, vn_check = run.noise(verilator, TYPICAL, VT_TYPICAL)
+    # one record's rms has a spread of about 2% (7 kHz of noise bandwidth over 80 ms), 6% over 10 ms
     assert vn == pytest.approx(analytic_noise_rms(p), rel=0.08)
+    assert vn_check == pytest.approx(analytic_noise_rms(p), rel=0.2)
+    assert vn_check != vn
 
 
 def test_a_linear_model_makes_no_third_order_products(verilator):
@@ -532,16 +534,37 @@ def test_figure_set_of_the_typical_case(verilator, progress):
 
 def test_agreement_check_fails_on_a_difference(monkeypatch):
     base = {"f0_khz": 100.0, "bw_khz": 7.0, "peak_db": 0.1, "vtune_v": 0.3, "out_mv": 400.0, "vn_uv": 300.0,
-            "dr_db": 62.5, "im3_dbc": -40.0}
+            "dr_db": 62.5, "im3_dbc": -40.0, "vn_check_uv": 310.0}
     shifted = dict(base, bw_khz=7.0 * 1.02)
     results = {"icarus": base, "verilator": shifted}
-    monkeypatch.setattr(run, "figures", lambda name, params, work, dt=DT: results[name])
+    stops = {}
+
+    def figures(name, params, work, dt=DT, noise_stop=run.NOISE_STOP):
+        stops[name] = noise_stop
+        return results[name]
+
+    monkeypatch.setattr(run, "figures", figures)
     with pytest.raises(ModelError, match="bw_khz"):
         run.both(TYPICAL, None)
+    assert stops == {"icarus": run.NOISE_CHECK_STOP, "verilator": run.NOISE_STOP}
     results["verilator"] = dict(base, bw_khz=7.0 * 1.01, im3_dbc=-40.09)
-    assert run.both(TYPICAL, None)["icarus"] is base
+    assert run.both(TYPICAL, None)["verilator"] is results["verilator"]
     assert run.difference_db("im3_dbc", -40.0, -40.2) == pytest.approx(0.2)
     assert run.difference_db("out_mv", 400.0, 800.0) == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_agreement_holds_noise_to_the_span_both_simulators_run(monkeypatch):
+    base = {"f0_khz": 100.0, "bw_khz": 7.0, "peak_db": 0.1, "vtune_v": 0.3, "out_mv": 400.0, "vn_uv": 300.0,
+            "dr_db": 62.5, "im3_dbc": -40.0, "vn_check_uv": 310.0}
+    # the whole records differ (Icarus runs a shorter one); the shared span agrees
+    results = {"icarus": dict(base, vn_uv=330.0), "verilator": base}
+    monkeypatch.setattr(run, "figures", lambda name, params, work, dt=DT, noise_stop=None: results[name])
+    assert run.both(TYPICAL, None)["verilator"] is base
+    # the shared span differs by 2 %, in either order
+    for a, b in ((310.0, 316.2), (316.2, 310.0)):
+        results = {"icarus": dict(base, vn_check_uv=a), "verilator": dict(base, vn_check_uv=b)}
+        with pytest.raises(ModelError, match="vn_uv"):
+            run.both(TYPICAL, None)
 
 
 def test_numpy_scalars_reach_the_testbench_as_numbers(verilator):

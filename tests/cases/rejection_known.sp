@@ -16,6 +16,8 @@ Eo out 0 v1 0 1
 .control
 set num_threads=1
 set f0_tuned = 100e3
+set rj_lo = 96.5e3
+set rj_hi = 103.5e3
 .endc
 .include benches/rejection.inc
 .control
@@ -23,6 +25,8 @@ if rj_ok = 1
   echo "centre_db = $&rj_centre"
   echo "max_db = $&rj_max"
   echo "max_hz = $&rj_fmax"
+  echo "band_db = $&rj_band"
+  echo "band_hz = $&rj_fband"
 else
   echo "rejection: a measure failed"
 end
