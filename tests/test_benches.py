@@ -520,3 +520,23 @@ def test_rejection_without_a_band_prints_nothing(tmp_path):
 def test_rejection_missing_output_fails(tmp_path):
     fig, out = run_deck("rejection_known.sp", tmp_path, edits=[("Eo out 0 v1 0 1", "Eo outx 0 v1 0 1")])
     assert "centre_db" not in fig and "max_db" not in fig and "band_db" not in fig
+
+
+# --- idle.inc (design review D7) -----------------------------------------------------------------------------
+
+def test_idle_known_offset(tmp_path):
+    fig, _ = run_deck("idle_known.sp", tmp_path)
+    assert abs(num(fig, "offset_mv") - 30.0) < 0.01
+
+
+@pytest.mark.parametrize("va, vb, expect", [(1.63, 1.58, 30.0), (1.58, 1.63, 30.0), (1.61, 1.55, -50.0),
+                                            (1.55, 1.61, -50.0)])
+def test_idle_takes_the_larger_offset_with_its_sign(tmp_path, va, vb, expect):
+    fig, _ = run_deck("idle_known.sp", tmp_path, edits=[("Vva va 0 1.63", f"Vva va 0 {va}"),
+                                                         ("Vvb vb 0 1.58", f"Vvb vb 0 {vb}")])
+    assert abs(num(fig, "offset_mv") - expect) < 0.01
+
+
+def test_idle_missing_output_prints_nothing(tmp_path):
+    fig, out = run_deck("idle_known.sp", tmp_path, edits=[("Vvb vb 0 1.58", "Vvb vx 0 1.58")])
+    assert "offset_mv" not in fig
