@@ -102,8 +102,8 @@ GK, VLIN, TAUG, TAUQ = 46e-6, 0.5, 20e-9, 10e-9
 ROUT, CGI, COUT, RN = 100e6, 150e-15, 60e-15, 50e3
 CMOS = 3e-15 * 5 * 12
 # Cq (MIM and four MOS units) plus Cin at 2 fF/um2, as in ip/livq_bqa.sp and ip/livq_bqb.sp
-CINJ = {"i2a": 2e-15 * (600 + 70.0) + 4 * CMOS + 2e-15 * (500 + 52.4),
-        "i2b": 2e-15 * (600 + 43.0) + 4 * CMOS + 2e-15 * (1000 + 48.0)}
+CINJ = {"i2a": 2e-15 * (600 + 81.0) + 4 * CMOS + 2e-15 * (500 + 62.0),
+        "i2b": 2e-15 * (600 + 53.9) + 4 * CMOS + 2e-15 * (1000 + 65.6)}
 INT_FIGURES = ("g_us_030", "a0_030", "xi_030", "i2b_clip_mv_030")
 
 
