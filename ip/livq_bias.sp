@@ -27,9 +27,10 @@ XMN1A nba vbs vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.
 XMN1B nba vbs vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN1C nba vbs vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPA nba nba vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* vba filter: 1.5 MOhm, 10 pF, so the tails' gates follow vdd at the ripple
+* vba filter: 1.5 MOhm, 20 pF, so the tails' gates follow vdd at the ripple
+* The tails' gates load vba with about 0.26 pF of vnw, vds and vss in the drawn biquads.
 XRA nba vba vdd sky130_fd_pr__res_high_po W=0.35 L=1615
-XCA vba vdd sky130_fd_pr__cap_mim_m3_1 W=100 L=50
+XCA vba vdd sky130_fd_pr__cap_mim_m3_1 W=100 L=100
 
 * vbpc: a unit copy (XPU, XNU0, XNU1) plus 2 uA, so T4 keeps about three times T3's Vdsat
 XMN2A nbc vbs vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -39,9 +40,9 @@ XNU0 nu nu vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4 ad=1.45 as=1.45 pd=10.58
 XNU1 nbc nu vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * vbpc diode: W/L = 2/1, overdrive 4.5 x T3's
 XMPC nbc nbc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* vbpc filter: 1.5 MOhm, 10 pF, so the cascodes' gates follow vdd at the ripple
+* vbpc filter: 1.5 MOhm, 20 pF, so the cascodes' gates follow vdd at the ripple
 XRC nbc vbpc vdd sky130_fd_pr__res_high_po W=0.35 L=1615
-XCC vbpc vdd sky130_fd_pr__cap_mim_m3_1 W=100 L=50
+XCC vbpc vdd sky130_fd_pr__cap_mim_m3_1 W=100 L=100
 
 * replica of livq_int at vg0, xr held at vds by the amplifier outside (gr)
 XTR1 xr vg0 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58

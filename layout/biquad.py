@@ -576,6 +576,13 @@ def biquad(layout, name, capacitors):
         wire(top, 4, LINE, [(-2.0, bias_y[net]), (max(xs), bias_y[net])])
         label(top, 4, net, -1.5, bias_y[net])
 
+    # shield the lines that follow vdd with a met2 plate on vdd
+    # Over bare substrate each line would carry about 8 fF to vss, which vdd's ripple must then drive through
+    # its filter in livq_bias; on vdd metal that load follows vdd.
+    far = max(x for found in drops.values() for x, _ in found)
+    rect(top, METAL[2], -2.0, bias_y["vdd"] - 0.5, far + 1.0, bias_y["vba"] + 1.0)
+    via(top, -1.0, bias_y["vdd"], 2, 4)
+
     # draw the capacitor array above
     print("drawing the capacitor array", flush=True)
     width = (COLUMNS + 2) * PITCH + 12.8
