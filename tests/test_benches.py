@@ -495,3 +495,53 @@ def test_rejection_max_ignores_the_band_below_10_khz(tmp_path, low, high):
 def test_rejection_missing_output_fails(tmp_path):
     fig, out = run_deck("rejection_known.sp", tmp_path, edits=[("Eo out 0 v1 0 1", "Eo outx 0 v1 0 1")])
     assert "centre_db" not in fig and "max_db" not in fig
+
+
+# --- spur.inc (the thd bench's band edges, review R19) -----------------------------------------------------
+
+SPUR_LINE = "0.005*sin(2*pi*87.5e3*time+0.7)"
+SPUR_OTHER = "0*sin(2*pi*105.5e3*time+2.1)"
+SPUR_HARMONIC = "0*sin(2*pi*193e3*time+0.4)"
+
+
+def test_spur_line_9_khz_below_the_tone_reads_minus_40_dbc(tmp_path):
+    fig, _ = run_deck("spur_known.sp", tmp_path)
+    assert abs(num(fig, "spur_dbc") + 40.0) < 0.5
+    assert abs(num(fig, "spur_hz") - 87.5e3) < 250
+
+
+def test_spur_clean_tone_reads_far_below_minus_40_dbc(tmp_path):
+    fig, _ = run_deck("spur_known.sp", tmp_path, edits=[(SPUR_LINE, "0*sin(2*pi*87.5e3*time+0.7)")])
+    assert num(fig, "spur_dbc") < -80
+
+
+@pytest.mark.parametrize("below, above, dbc, hz", [("0.005", "0.0025", -40.0, 87.5e3),
+                                                   ("0.0025", "0.005", -40.0, 105.5e3),
+                                                   ("0.0005", "0.0025", -46.02, 105.5e3)])
+def test_spur_two_lines_read_the_larger_in_either_order(tmp_path, below, above, dbc, hz):
+    fig, _ = run_deck("spur_known.sp", tmp_path, edits=[
+        (SPUR_LINE, f"{below}*sin(2*pi*87.5e3*time+0.7)"),
+        (SPUR_OTHER, f"{above}*sin(2*pi*105.5e3*time+2.1)")])
+    assert abs(num(fig, "spur_dbc") - dbc) < 0.5
+    assert abs(num(fig, "spur_hz") - hz) < 250
+
+
+def test_spur_harmonic_is_left_out(tmp_path):
+    # a 193 kHz second harmonic at -20 dBc beside a -50 dBc line: the line is read, not the harmonic
+    fig, _ = run_deck("spur_known.sp", tmp_path, edits=[
+        (SPUR_LINE, "0.00158114*sin(2*pi*87.5e3*time+0.7)"),
+        (SPUR_HARMONIC, "0.05*sin(2*pi*193e3*time+0.4)")])
+    assert abs(num(fig, "spur_dbc") + 50.0) < 0.5
+    assert abs(num(fig, "spur_hz") - 87.5e3) < 250
+
+
+@pytest.mark.parametrize("old, new", [("tran 100n 1.31e-3 0 100n", "tran 100n 1.0e-3 0 100n"),
+                                      ("tran 100n 1.31e-3 0 100n", "op"),
+                                      ("B1 out 0 V", "B1 outx 0 V"),
+                                      ("B1 out 0 V = 1.0 + 0.5*", "B1 out 0 V = 1.0 + 0*")])
+def test_spur_missing_record_or_tone_prints_no_figure(tmp_path, old, new):
+    # a record that ends before the window, no transient, no output net, a dead tone
+    fig, out = run_deck("spur_known.sp", tmp_path, edits=[(old, new)] + ([("R1 out", "R1 outx")] if "outx" in new else []))
+    assert "spur_dbc" not in fig and "spur_hz" not in fig
+    assert "no figure is printed" in out
+
