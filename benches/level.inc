@@ -8,6 +8,10 @@ let lv_a = $level_amp
 let lv_done = 0
 let lv_alo = -1
 let lv_ahi = -1
+let lv_first = 1
+if $?level_slope
+  let lv_first = $level_slope
+end
 if $tuned = 0
   let lv_done = 1
 end
@@ -52,11 +56,11 @@ while lv_done = 0
         let lv_ohi = lv_out
       end
 
-* step the drive along the log-log slope of the runs either side, else of the last two, 1 at first
+* step the drive along the log-log slope of the runs either side, else of the last two, else level_slope or 1
 * The filter's gain rises with level (slope 1.6 at tt) or its output saturates (0.2 at ff_cold, above the
 * level), so a step from the gain alone misses. A slope below 0.5 counts as 0.5, and no step exceeds a factor
 * of 2, as a slope taken in saturation sends the drive far below the level.
-      let lv_slope = 1
+      let lv_slope = lv_first
       if lv_n gt 1
         let lv_slope = ln(lv_out/lv_oprev)/ln(lv_a/lv_aprev)
       end
@@ -66,6 +70,7 @@ while lv_done = 0
       if lv_slope lt 0.5
         let lv_slope = 0.5
       end
+      set level_slope = "$&lv_slope"
       let lv_step = ln($level_mv/lv_out)/lv_slope
       if lv_step gt ln(2)
         let lv_step = ln(2)

@@ -25,18 +25,30 @@ if $tuned = 0
   let th_done = 1
 end
 
-* run the tone, keeping the 10 periods after 500 us
-* 500 us is 7.6 of the envelope's 66 us time constants (Q/(pi f0)), and leaves THD within 1 % of a 1.2 ms settle at tt and ff_cold.
-* A 50 ns step reads THD 0.6 % below a 20 ns step, in a third of the time.
+* take the bench's settle and step, else 500 us and 50 ns
+* THD at ss_hot's 1 % drive reads 0.9978 % at 50 ns and 0.9980 % at 100 ns, so a step finer than 50 ns buys
+* nothing there. Each bench sets its own settle and step from its convergence check.
+if $?tone_settle
+  set th_settle = $tone_settle
+else
+  set th_settle = 500e-6
+end
+if $?tone_step
+  set th_step = $tone_step
+else
+  set th_step = 50n
+end
+
+* run the tone, keeping the 10 periods after the settle
 while th_done = 0
   set th_as = "$&th_a"
   alter @Vsig[sin] = [ $tone_dc $th_as $tone_f0 ]
-  let th_tstart = 500e-6
+  let th_tstart = $th_settle
   let th_tstop = th_tstart + 10/$tone_f0
   set th_t1 = "$&th_tstart"
   set th_t2 = "$&th_tstop"
   save $th_save
-  tran 50n $th_t2 $th_t1 50n
+  tran $th_step $th_t2 $th_t1 $th_step
   set hm_f0 = $tone_f0
   set hm_t1 = "$th_t1"
   set hm_t2 = "$th_t2"

@@ -545,3 +545,11 @@ def test_spur_missing_record_or_tone_prints_no_figure(tmp_path, old, new):
     assert "spur_dbc" not in fig and "spur_hz" not in fig
     assert "no figure is printed" in out
 
+
+@pytest.mark.parametrize("slope, runs", [("1", 2), ("2", 3)])
+def test_level_first_step_follows_the_given_slope(tmp_path, slope, runs):
+    # a linear gain of 0.5: a first step along slope 1 lands on the level, one along slope 2 goes half way
+    fig, _ = run_deck("level_ideal.sp", tmp_path, edits=[("set level_runs = 8", f"set level_runs = 8\nset level_slope = {slope}")])
+    assert fig["level_found"] == "1"
+    assert num(fig, "runs") == runs
+    assert abs(num(fig, "gain_db") + 6.0206) < 0.005
