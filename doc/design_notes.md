@@ -240,12 +240,25 @@ The tuning range counts only when the filter also tunes to 90 and to 112 kHz and
 within 1.5 dB and its -3 dB bandwidth 6 to 8 % of the centre (`benches/range.inc`, design review R3). A filter
 that dies near an end therefore prints no range.
 
-The transient benches analyse 10 periods after 600 us (`benches/tone.inc`). Each harmonic is found by direct
-correlation over a whole number of periods after the window's mean is taken out, and THD counts harmonics 2 to
-9 (`benches/harm.inc`). The function bench gives the output fundamental over the source's open-circuit
+The transient benches analyse 10 periods after a settle that each bench sets, 500 us at 50 ns unless it says
+otherwise (`benches/tone.inc`). The settle and step of the thd and gain_at_level benches come from the
+convergence checks in `doc/records/convergence_thd.md`. Each harmonic is found by direct correlation over a
+whole number of periods after the window's mean is taken out, and THD counts harmonics 2 to 9
+(`benches/harm.inc`). The function bench gives the output fundamental over the source's open-circuit
 fundamental for a 100 mV rms tone. The thd bench starts at 0.4 V peak and steps by 1.5 up or down until THD
-crosses 1 %, then interpolates log(THD) against log(amplitude) inside the bracket, in at most 6 runs. Its
-figure is the rms output fundamental at 1 % THD.
+crosses 1 %, then interpolates log(THD) against log(amplitude) inside the bracket, in at most 12 runs, 500 us
+settled at 200 ns. Its figure is the rms output fundamental at 1 % THD.
+
+At the largest passing drive of that search the thd bench then runs tones at the band edges, 96.5 and
+103.5 kHz, for the whole periods in 1 ms after a 500 us settle. For each it prints THD, the gain against the
+small-signal gain of the tuned AC response at that frequency, and the largest non-harmonic line from 50 to
+200 kHz in dBc of the tone (`benches/spur.inc`). That measure scans a 4-term Blackman-Harris window's spectrum
+a quarter bin apart, leaves out 5 bins around the tone and each harmonic, and so resolves a line 9 kHz from
+the tone in a 1 ms record.
+
+The gain_at_level bench aims the drive at 300 mV rms out with short runs (500 us at 200 ns, within 4 %), then
+reads the gain from runs settled 1 ms at 100 ns, within 2 %. At ff_cold the gain keeps rising with a 220 us
+time constant after the envelope has settled, and a 500 us settle read it 0.41 dB low.
 
 The startup bench ramps the supply in 10 us and then in 1 ms, with the reference current rising with the
 supply (5 uA x vdd(t)/vdd). The overload bench drives 1.5 V peak at 100 kHz from 200 to 500 us, then at
