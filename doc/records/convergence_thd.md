@@ -81,3 +81,21 @@ about (2 pi f h)^2/12 and the gain on the skirt is steep: 200 ns reads 0.21 dB a
 edges run at 70 ns after 500 us, 0.010 dB from 50 ns. After 300 us the gain reads 0.034 dB below 1 ms at
 100 ns, and with the 220 us time constant of the gain_at_level check, 500 us leaves about 0.012 dB. No line in
 these checks reads above -87 dBc, against the -40 dBc limit.
+
+## Cost
+
+CPU time under `/usr/bin/time` of `signoff sim signoff/livq.toml BENCH --corner X --samples 0`, one ngspice
+thread. The earlier benches ran 500 us settles at 50 ns, without the band edges.
+
+| bench | corner | earlier (CPU-s) | now (CPU-s) | search runs now |
+|---|---|---|---|---|
+| thd | tt | | 250.7 | 6 |
+| thd | ss_cold | | 263.0 | 6 |
+| thd | ss_hot | 247.8 | 216.4 | 6 |
+| thd | ff_cold | | 262.9 | 5 |
+| thd | ff_hot | | 276.3 | 8 |
+| gain_at_level | tt | | 87.4 | 2 short, 1 settled |
+| gain_at_level | ff_cold | 223.4 | 180.1 | 5 short, 2 settled |
+
+The two band-edge tones, 1.5 ms each at 70 ns, take about 80 CPU-s each, so the 100 kHz search costs about a
+third of what it did. The settled gain_at_level run costs about 44 CPU-s.
