@@ -97,5 +97,6 @@ thread. The earlier benches ran 500 us settles at 50 ns, without the band edges.
 | gain_at_level | tt | | 87.4 | 2 short, 1 settled |
 | gain_at_level | ff_cold | 223.4 | 180.1 | 5 short, 2 settled |
 
-The two band-edge tones, 1.5 ms each at 70 ns, take about 80 CPU-s each, so the 100 kHz search costs about a
-third of what it did. The settled gain_at_level run costs about 44 CPU-s.
+A search run at ss_hot costs about 14 CPU-s at 200 ns against 40 CPU-s at 50 ns (the two-drive checks above,
+80.3 and 28.8 CPU-s), so most of each thd run is now the two band-edge tones, 1.5 ms each at 70 ns. The settled
+gain_at_level run costs about 44 CPU-s (0.9 ms at 100 ns took 39.7 CPU-s).
