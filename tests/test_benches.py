@@ -540,3 +540,64 @@ def test_idle_takes_the_larger_offset_with_its_sign(tmp_path, va, vb, expect):
 def test_idle_missing_output_prints_nothing(tmp_path):
     fig, out = run_deck("idle_known.sp", tmp_path, edits=[("Vvb vb 0 1.58", "Vvb vx 0 1.58")])
     assert "offset_mv" not in fig
+
+
+    assert "centre_db" not in fig and "max_db" not in fig
+
+
+# --- spur.inc (the thd bench's band edges, review R19) -----------------------------------------------------
+
+SPUR_LINE = "0.005*sin(2*pi*87.5e3*time+0.7)"
+SPUR_OTHER = "0*sin(2*pi*105.5e3*time+2.1)"
+SPUR_HARMONIC = "0*sin(2*pi*193e3*time+0.4)"
+
+
+def test_spur_line_9_khz_below_the_tone_reads_minus_40_dbc(tmp_path):
+    fig, _ = run_deck("spur_known.sp", tmp_path)
+    assert abs(num(fig, "spur_dbc") + 40.0) < 0.5
+    assert abs(num(fig, "spur_hz") - 87.5e3) < 250
+
+
+def test_spur_clean_tone_reads_far_below_minus_40_dbc(tmp_path):
+    fig, _ = run_deck("spur_known.sp", tmp_path, edits=[(SPUR_LINE, "0*sin(2*pi*87.5e3*time+0.7)")])
+    assert num(fig, "spur_dbc") < -80
+
+
+@pytest.mark.parametrize("below, above, dbc, hz", [("0.005", "0.0025", -40.0, 87.5e3),
+                                                   ("0.0025", "0.005", -40.0, 105.5e3),
+                                                   ("0.0005", "0.0025", -46.02, 105.5e3)])
+def test_spur_two_lines_read_the_larger_in_either_order(tmp_path, below, above, dbc, hz):
+    fig, _ = run_deck("spur_known.sp", tmp_path, edits=[
+        (SPUR_LINE, f"{below}*sin(2*pi*87.5e3*time+0.7)"),
+        (SPUR_OTHER, f"{above}*sin(2*pi*105.5e3*time+2.1)")])
+    assert abs(num(fig, "spur_dbc") - dbc) < 0.5
+    assert abs(num(fig, "spur_hz") - hz) < 250
+
+
+def test_spur_harmonic_is_left_out(tmp_path):
+    # a 193 kHz second harmonic at -20 dBc beside a -50 dBc line: the line is read, not the harmonic
+    fig, _ = run_deck("spur_known.sp", tmp_path, edits=[
+        (SPUR_LINE, "0.00158114*sin(2*pi*87.5e3*time+0.7)"),
+        (SPUR_HARMONIC, "0.05*sin(2*pi*193e3*time+0.4)")])
+    assert abs(num(fig, "spur_dbc") + 50.0) < 0.5
+    assert abs(num(fig, "spur_hz") - 87.5e3) < 250
+
+
+@pytest.mark.parametrize("old, new", [("tran 100n 1.31e-3 0 100n", "tran 100n 1.0e-3 0 100n"),
+                                      ("tran 100n 1.31e-3 0 100n", "op"),
+                                      ("B1 out 0 V", "B1 outx 0 V"),
+                                      ("B1 out 0 V = 1.0 + 0.5*", "B1 out 0 V = 1.0 + 0*")])
+def test_spur_missing_record_or_tone_prints_no_figure(tmp_path, old, new):
+    # a record that ends before the window, no transient, no output net, a dead tone
+    fig, out = run_deck("spur_known.sp", tmp_path, edits=[(old, new)] + ([("R1 out", "R1 outx")] if "outx" in new else []))
+    assert "spur_dbc" not in fig and "spur_hz" not in fig
+    assert "no figure is printed" in out
+
+
+@pytest.mark.parametrize("slope, runs", [("1", 2), ("2", 3)])
+def test_level_first_step_follows_the_given_slope(tmp_path, slope, runs):
+    # a linear gain of 0.5: a first step along slope 1 lands on the level, one along slope 2 goes half way
+    fig, _ = run_deck("level_ideal.sp", tmp_path, edits=[("set level_runs = 8", f"set level_runs = 8\nset level_slope = {slope}")])
+    assert fig["level_found"] == "1"
+    assert num(fig, "runs") == runs
+    assert abs(num(fig, "gain_db") + 6.0206) < 0.005
