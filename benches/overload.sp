@@ -2,8 +2,8 @@
 .include benches/fixture.inc
 
 * Add the overload below Vsig, in series, so that src stays the source's open-circuit voltage.
-Vsig src ovl dc 1.65 ac 1 sin(1.65 0.141421 100k 2.3m)
-Bov ovl 0 V = time < 200e-6 ? 0 : time < 500e-6 ? 1.5*sin(2*pi*100e3*(time - 200e-6)) : time < 800e-6 ? 1.5*sin(2*pi*200e3*(time - 500e-6)) : 0
+Vsig src ovl dc 1.65 ac 1 sin(1.65 0.141421 100k 1.75m)
+Bov ovl 0 V = time < 100e-6 ? 0 : time < 400e-6 ? 1.5*sin(2*pi*100e3*(time - 100e-6)) : time < 700e-6 ? 1.5*sin(2*pi*200e3*(time - 400e-6)) : 0
 .save v(out) v(src) v(xdut.va) v(xdut.vb) v(xdut.vg0) i(Vdd)
 
 * tune to 100 kHz
@@ -21,20 +21,24 @@ if $tuned = 1
   echo "overload: tuned to $f0_tuned Hz at vtune $vt_tuned V"
 
 * run the overload, quiet and burst
-  let ov_t0 = 800e-6
-  let ov_q1 = ov_t0 + 1.3e-3
-  let ov_q2 = ov_t0 + 1.5e-3
-  let ov_b2 = ov_q2 + 0.7e-3
+* The quiet window opens 1000 us after the overload, the row's limit, so a later exit fails the row. The
+* burst needs 400 us for the working check's gain, and its last 100 us are read.
+  set ov_step = 100n
+  let ov_t0 = 700e-6
+  let ov_q1 = ov_t0 + 1000e-6
+  let ov_q2 = ov_q1 + 50e-6
+  let ov_b2 = ov_q2 + 400e-6
   let ov_b1 = ov_b2 - 100e-6
   set ov_t0s = "$&ov_t0"
   set ov_q1s = "$&ov_q1"
   set ov_q2s = "$&ov_q2"
   set ov_b1s = "$&ov_b1"
   set ov_b2s = "$&ov_b2"
-  tran 50n $ov_b2s 0 50n
+  alter @Vsig[sin] = [ 1.65 0.141421 100k $ov_q2s ]
+  tran $ov_step $ov_b2s 0 $ov_step
 
 * read the idle current
-  meas tran ov_idle avg i(Vdd) from=100e-6 to=200e-6
+  meas tran ov_idle avg i(Vdd) from=50e-6 to=100e-6
   set ov_idles = "$&ov_idle"
 
 * check settling and the working filter

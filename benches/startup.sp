@@ -22,8 +22,17 @@ set tune_hi = 0.60
 .endc
 .include benches/tune.inc
 .control
+
+* set the step and the windows
+* The quiet window opens 1000 us after the ramp, the row's limit, so a later exit fails the row. The burst
+* needs 400 us for the working check's gain, and its last 100 us are read.
+set su_step = 250n
+let su_quiet = 1000e-6
+let su_avg = 50e-6
+let su_burst = 400e-6
 set su_all = 0
 if $tuned = 1
+
 * read the idle current at full supply
   op
   let su_vdd = v(vdd)
@@ -31,8 +40,8 @@ if $tuned = 1
   destroy $curplot
   setplot const
   alter @Vdd[pwl] = [ 0 $su_vdds 1 $su_vdds ]
-  tran 100n 200u 0 100n
-  meas tran su_idle avg i(Vdd) from=100u to=200u
+  tran $su_step 60u 0 $su_step
+  meas tran su_idle avg i(Vdd) from=30u to=60u
   set su_idles = "$&su_idle"
   destroy $curplot
   setplot const
@@ -40,12 +49,16 @@ if $tuned = 1
 * ramp in 10 us, then 1 ms, each with quiet and a burst
   set su_all = 1
   let su_worst = 0
+  let su_over = -1000
+  let su_fwd = -1000
   let su_vds = -1000
+  let su_xr = -1000
+  let su_vg0 = -1000
   foreach su_tr 10e-6 1e-3
     let su_t0 = $su_tr
-    let su_q1 = su_t0 + 1.3e-3
-    let su_q2 = su_t0 + 1.5e-3
-    let su_b2 = su_q2 + 0.7e-3
+    let su_q1 = su_t0 + su_quiet
+    let su_q2 = su_q1 + su_avg
+    let su_b2 = su_q2 + su_burst
     let su_b1 = su_b2 - 100e-6
     set su_t0s = "$&su_t0"
     set su_q1s = "$&su_q1"
@@ -54,7 +67,7 @@ if $tuned = 1
     set su_b2s = "$&su_b2"
     alter @Vdd[pwl] = [ 0 0 $su_t0s $su_vdds ]
     alter @Vsig[sin] = [ 1.65 0.141421 100k $su_q2s ]
-    tran 100n $su_b2s 0 100n
+    tran $su_step $su_b2s 0 $su_step
 
 * check settling and the working filter
     set st_t0 = "$su_t0s"
@@ -71,23 +84,38 @@ if $tuned = 1
 .include benches/settle.inc
 .include benches/harm.inc
 .include benches/working.inc
-
-* measure the rise of vds above its final level
+.include benches/overshoot.inc
+.include benches/wells.inc
 .control
-    let vo_fin = -1
-    let vo_max = -1
-    meas tran vo_fin avg v(xdut.vds) from=$su_q1s to=$su_q2s
-    meas tran vo_max max v(xdut.vds) from=0 to=$su_q1s
-    let vo_rise = 1e3*(vo_max - vo_fin)
-    echo "startup: ramp $su_tr s: vds final $&vo_fin V, largest $&vo_max V"
 
 * keep the worse ramp
     echo "startup: ramp $su_tr s: current/idle $wk_ir, va-vg0 $wk_da mV, vb-vg0 $wk_db mV, burst gain $wk_g dB, settling $st_us us, working $wk_ok"
-    if vo_fin lt 0
+    echo "startup: ramp $su_tr s: rise above final of vds $ov_vds mV, xr $ov_xr mV, vg0 $ov_vg0 mV"
+    echo "startup: ramp $su_tr s: largest forward junction $wf_v V, $wf_at"
+    if $ov_ok = 0
       set su_all = 0
     end
-    if vo_rise gt su_vds
-      let su_vds = vo_rise
+    if $wf_ok = 0
+      set su_all = 0
+    end
+    if $ov_ok = 1
+      if $ov_worst gt su_over
+        let su_over = $ov_worst
+      end
+      if $ov_vds gt su_vds
+        let su_vds = $ov_vds
+      end
+      if $ov_xr gt su_xr
+        let su_xr = $ov_xr
+      end
+      if $ov_vg0 gt su_vg0
+        let su_vg0 = $ov_vg0
+      end
+    end
+    if $wf_ok = 1
+      if $wf_v gt su_fwd
+        let su_fwd = $wf_v
+      end
     end
     if $wk_ok = 0
       set su_all = 0
@@ -101,12 +129,16 @@ if $tuned = 1
   end
 end
 
-* print the settling time
+* print the settling time, the overshoot and the forward bias
 if $su_all = 1
   echo "settle_us = $&su_worst"
-  echo "vds_overshoot_mv = $&su_vds"
+  echo "vds_overshoot_mv = $&su_over"
+  echo "vds_rise_mv = $&su_vds"
+  echo "xr_rise_mv = $&su_xr"
+  echo "vg0_rise_mv = $&su_vg0"
+  echo "well_forward_v = $&su_fwd"
 else
-  echo "startup: the filter did not work after a ramp, or did not tune; no figure is printed"
+  echo "startup: the filter did not work after a ramp, a line or a junction was not read, or it did not tune; no figure is printed"
 end
 .endc
 .end

@@ -16,6 +16,19 @@ XMN0E iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=
 XRW vdd vnw vss sky130_fd_pr__res_high_po W=0.35 L=1615
 XCW vnw vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100
 
+* well switch: vnw tied to vdd until ns rises
+* The 30 us well lags any ramp, and the pair tails follow vdd, so their p+ sources would forward-bias into
+* it. XMWS ties vnw to vdd while ns is low. It is wide so that it already holds the well near 0.8 V of vdd.
+XMWS vnw ns vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=100 L=1 ad=29 as=29 pd=200.58 ps=200.58
+* ns rises at about 2 mV/us, slower than a 1 ms ramp, so the switch opens about 1.5 ms after the supply is
+* up. It then sits at vdd with no current, and XMWS is off with its gate on its source.
+XMWP1 ns vba nw4 vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWP2 nw4 vba nw3 vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWP3 nw3 vba nw2 vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWP4 nw2 vba nw1 vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWP5 nw1 vba vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCWS ns vss sky130_fd_pr__cap_mim_m3_1 W=70 L=70
+
 * vbs filter: 93 kOhm, 0.8 pF
 XRS iref vbs vss sky130_fd_pr__res_high_po W=0.35 L=100
 XCS vbs vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
@@ -47,8 +60,18 @@ XTR3 nbp vbpc pr vdd sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 ad=11.6 as=11.6 pd=80
 XTR4 pr nbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=40 L=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * replica loop compensation, and xr held at high frequency, as it carries every biquad amplifier's gate
+* XCX is three times the pairs' gate-to-well capacitance on xr (about 20 pF while they are off), so the
+* well's rise during a slow ramp lifts xr by a quarter of the well.
 XCR gr vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100
-XCX xr vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100
+XCX xr vss sky130_fd_pr__cap_mim_m3_1 W=173 L=173
+
+* start pulse: nst follows a fast ramp, then falls at about 50 mV/us
+* While nst is high, xr and gr are held at vss. The pairs' gates on xr would otherwise be lifted by the
+* tails, and gr would wind up against the held xr. A 1 ms ramp leaves nst low, as XMXS outruns XCXS.
+XCXS nst vdd sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XMXS nst vbs vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXC xr nst vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGC gr nst vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vbp filter: 3.7 MOhm, 20 pF, as its noise enters all twelve PMOS sources
 * Draw XRA, XRC and XRP over an n-well on vdd and run their lines over vdd metal, so that each line
@@ -83,5 +106,7 @@ CWBL vbl vss 100f
 CWNW vnw vss 100f
 CWXR xr vss 10f
 CWGR gr vss 10f
+CWNS ns vss 10f
+CWST nst vss 10f
 
 .ends livq_bias
