@@ -65,12 +65,13 @@ XTR4 pr nbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=40 L=4 ad=11.6 as=11.6 pd=80.
 XCR gr vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100
 XCX xr vss sky130_fd_pr__cap_mim_m3_1 W=173 L=173
 
-* start pulse: nst follows a fast ramp, then falls at about 50 mV/us
+* start pulse: nst follows vdd until vbl is up, then falls at about 0.15 V/us
 * While nst is high, xr and gr are held at vss. The pairs' gates on xr would otherwise be lifted by the
-* tails, and gr would wind up against the held xr. A 1 ms ramp leaves nst low, as XMXS outruns XCXS.
-XCXS nst vdd sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XMXS nst vbs vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMXC xr nst vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tails and the well, and gr would wind up against the held xr. XMXS waits for vbl, which needs the whole
+* bias, so that a slow ramp holds xr too.
+XCXS nst vdd sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+XMXS nst vbl vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXC xr nst vss vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMGC gr nst vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vbp filter: 3.7 MOhm, 20 pF, as its noise enters all twelve PMOS sources
