@@ -404,8 +404,10 @@ def test_working_twice_the_idle_current_fails(tmp_path):
     assert fig["wk_ok"] == "0"
 
 
-@pytest.mark.parametrize("old, new", [("Vva va 0 1.63", "Vva va 0 1.54"), ("Vvb vb 0 1.58", "Vvb vb 0 1.66")])
+@pytest.mark.parametrize("old, new", [("Vva va 0 1.63", "Vva va 0 1.54"), ("Vvb vb 0 1.58", "Vvb vb 0 1.66"),
+                                      ("Vva va 0 1.63", "Vva va 0 1.56"), ("Vvb vb 0 1.58", "Vvb vb 0 1.64")])
 def test_working_either_output_off_vg0_fails(tmp_path, old, new):
+    # 40 mV either way is the replica-bleed fault's shift (45 mV at ff_cold), and must fail
     fig, _ = run_deck("working_known.sp", tmp_path, edits=[(old, new)])
     assert fig["wk_ok"] == "0"
 

@@ -119,8 +119,8 @@ Biquad B alone, from `signoff run signoff/bqb.toml` (build/signoff/bqb). Verdict
 
 A ripple on vdd reaches the output 25.2 dB down at the tuned centre at tt, and 21.3 (ff_hot) to 44.1 dB
 (ss_cold) down over the corners (row supply_rejection, bench psrr, which also prints the largest gain from
-10 kHz to 1 MHz and the same from the vtune pin). A 10 us power-up lifts vds at most 11.7 mV above its final
-level (row startup_vds_overshoot). The stab bench opens each regulating loop inside the sign-off netlist,
+10 kHz to 1 MHz and the same from the vtune pin). A power-up lifts vds, xr or vg0 at most 28.6 mV above its
+final level (row startup_vds_overshoot, ff_cold, xr during the 1 ms ramp). The stab bench opens each regulating loop inside the sign-off netlist,
 with both biquads extracted and the replica's loop in the bias cell, at vtune 0.10 and 0.60 V. The least
 phase margin is 49.3 deg (ff_hot, int2 of biquad B).
 
@@ -199,10 +199,14 @@ second biquad's layout, and were not run again on this circuit.
 
 ### Start-up and overload
 
-After the supply ramps (10 us or 1 ms), the output settles within 10 mV of its final level in 505 to 654 us
-and the filter then works (row startup). After a 1.5 V peak overload at 100 and then 200 kHz, it recovers in
-125 to 440 us (row overload_recovery). A 1 uA bleed in every transconductor keeps its cascode conducting when
-an overload cuts the triode device off.
+After the supply ramps (10 us or 1 ms), the output settles within 10 mV of its final level in 518 to 666 us
+and the filter then works (row startup). No PMOS source or drain is forward-biased into its well by more than
+0.148 V during either ramp (row startup_well_forward, ss_cold), and vds, xr and vg0 rise at most 28.6 mV above
+their final levels. These figures are from `signoff sim signoff/livq.toml startup --samples 0` at each corner,
+with both biquads extracted and the rest of the filter from its schematic. A switch ties the amplifiers' well
+to vdd for about 1.5 ms after power-up, so the supply rejection above holds from then on. After a 1.5 V peak
+overload at 100 and then 200 kHz, the filter recovers in 125 to 440 us (row overload_recovery). A 1 uA bleed in
+every transconductor keeps its cascode conducting when an overload cuts the triode device off.
 
 ![biquads A (left) and B (right), drawn by layout/biquad.py](layout.png)
 

@@ -34,6 +34,24 @@ the output over g_buf.
 MD's current enters the replica's drain xr. MNK takes the same current back at the PMOS diode, so vbp still
 stands for T1's current plus one bleed.
 
+## Power-up (ip/livq_bias.sp)
+
+The amplifiers' well vnw follows vdd through 1.5 MOhm and 20 pF, a 30 us line, while the pair tails follow
+vdd within a few hundred mV. A 10 us ramp alone forward-biases their p+ sources into the well by 0.56 V
+(design review R13). XMWS, a 100 um wide PMOS switch, ties vnw to vdd while its gate ns is low. Five long PMOS
+devices in series, a copy of the tail bias, charge ns at about 2 mV/us, slower than a 1 ms ramp, so the switch
+stays closed through either ramp and opens about 1.5 ms after the supply is up. It then sits with its gate on
+its source and adds about 40 fF from vdd to the 20 pF well, so the well filter is unchanged in operation.
+Supply rejection holds once the switch is open. Below about 0.8 V of supply no device conducts, and the tails
+can still lead the well by up to about 0.15 V.
+
+The replica's held drain xr carries the pair gates of every biquad amplifier, about 20 pF that the tails and
+the well lift while the pairs are off, and the replica loop can only pull xr up (design review R14). A start
+pulse nst follows vdd through XCXS until vbl, the last bias line, is up, and then falls in about 20 us. While
+it is high, XMXC holds xr and XMGC holds gr at vss. Holding gr too keeps the loop from winding up against the
+held xr. XCX is 60 pF, three times the pairs' capacitance, so that a slow ramp lifts xr by a quarter of the
+well before the pulse can hold it.
+
 ## PMOS sources and cascode bias (budget/design.py, ip/livq_bias.sp)
 
 The PMOS source T4 and cascode T3 of one unit are 40 um wide, sized for Vdsat(T3) + Vdsat(T4) within 0.40 V
@@ -248,11 +266,20 @@ crosses 1 %, then interpolates log(THD) against log(amplitude) inside the bracke
 figure is the rms output fundamental at 1 % THD.
 
 The startup bench ramps the supply in 10 us and then in 1 ms, with the reference current rising with the
-supply (5 uA x vdd(t)/vdd). The overload bench drives 1.5 V peak at 100 kHz from 200 to 500 us, then at
-200 kHz to 800 us. Both benches follow with 1.5 ms of quiet and a 100 mV rms burst, and print a settling time
-only when the filter works afterwards (design review D7). Working means a supply current within 20 % of idle,
-both biquad outputs within 50 mV of vg0 and the burst at 0 +- 1.5 dB (`benches/working.inc`). The settling time
-runs from the end of the disturbance to the last time the output lies outside 10 mV of its final level.
+supply (5 uA x vdd(t)/vdd). The overload bench drives 1.5 V peak at 100 kHz from 100 to 400 us, then at
+200 kHz to 700 us. Both benches take the final level over 50 us that start 1000 us after the ramp or the
+overload, the rows' limit, so an output that leaves its band later fails the row. A 400 us burst of 100 mV rms
+follows, read over its last 100 us, and each bench prints a settling time only when the filter works
+afterwards (design review D7). Working means a supply current within 20 % of idle, both biquad outputs within
+35 mV of vg0 and the burst at 0 +- 1.5 dB (`benches/working.inc`). The settling time runs from the end of the
+disturbance to the last time the output lies outside 10 mV of its final level. The steps, 250 ns for startup
+and 100 ns for overload, and the burst's length come from the convergence checks in
+`doc/records/convergence_startup.md`.
+
+The startup bench is a command (`benches/startup.py`). It reads every PMOS device of the sign-off netlist, the
+extracted biquads and the bias cell included, and lists each source and drain with its well. The deck then
+prints the largest forward voltage of any of them over both ramps (well_forward_v, `benches/wells.inc`) and
+the largest rise of vds, xr and vg0 above their final levels (`benches/overshoot.inc`).
 
 The stab bench breaks each regulated-cascode loop at its amplifier's output (the replica, int1, int2 with
 biquad B's current inputs, and the inverter with its four amplifiers) at both Vtune ends. The jigs hold
