@@ -387,7 +387,7 @@ def test_working_known_levels_current_and_gain(tmp_path):
     fig, _ = run_deck("working_known.sp", tmp_path)
     assert fig["wk_ok"] == "1"
     assert abs(num(fig, "wk_ir") - 1.1) < 0.001
-    assert abs(num(fig, "wk_da") - 30.0) < 0.1
+    assert abs(num(fig, "wk_da") - 25.0) < 0.1
     assert abs(num(fig, "wk_db") + 20.0) < 0.1
     assert abs(num(fig, "wk_g") + 0.9151) < 0.005
 
@@ -404,10 +404,10 @@ def test_working_twice_the_idle_current_fails(tmp_path):
     assert fig["wk_ok"] == "0"
 
 
-@pytest.mark.parametrize("old, new", [("Vva va 0 1.63", "Vva va 0 1.54"), ("Vvb vb 0 1.58", "Vvb vb 0 1.66"),
-                                      ("Vva va 0 1.63", "Vva va 0 1.56"), ("Vvb vb 0 1.58", "Vvb vb 0 1.64")])
+@pytest.mark.parametrize("old, new", [("Vva va 0 1.625", "Vva va 0 1.54"), ("Vvb vb 0 1.58", "Vvb vb 0 1.66"),
+                                      ("Vva va 0 1.625", "Vva va 0 1.56"), ("Vvb vb 0 1.58", "Vvb vb 0 1.635")])
 def test_working_either_output_off_vg0_fails(tmp_path, old, new):
-    # 40 mV either way is the replica-bleed fault's shift (45 mV at ff_cold), and must fail
+    # 40 mV below is the replica-bleed fault's least shift (ss_cold), and 35 mV either way must fail too
     fig, _ = run_deck("working_known.sp", tmp_path, edits=[(old, new)])
     assert fig["wk_ok"] == "0"
 

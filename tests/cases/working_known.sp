@@ -4,10 +4,10 @@
 Vdd vdd 0 3.3
 Rload vdd 0 30k
 
-* hold the outputs 30 mV above and 20 mV below vg0
+* hold the outputs 25 mV above and 20 mV below vg0
 .subckt levels
 Vvg0 vg0 0 1.6
-Vva va 0 1.63
+Vva va 0 1.625
 Vvb vb 0 1.58
 .ends levels
 XDUT levels
