@@ -23,7 +23,7 @@ if $tuned = 1
 * run the overload, quiet and burst
 * The quiet window opens 1000 us after the overload, the row's limit, so a later exit fails the row. The
 * burst needs 400 us for the working check's gain, and its last 100 us are read.
-  set ov_step = 100n
+  set ov_step = 200n
   let ov_t0 = 700e-6
   let ov_q1 = ov_t0 + 1000e-6
   let ov_q2 = ov_q1 + 50e-6

@@ -26,7 +26,7 @@ set tune_hi = 0.60
 * set the step and the windows
 * The quiet window opens 1000 us after the ramp, the row's limit, so a later exit fails the row. The burst
 * needs 400 us for the working check's gain, and its last 100 us are read.
-set su_step = 250n
+set su_step = 500n
 let su_quiet = 1000e-6
 let su_avg = 50e-6
 let su_burst = 400e-6

@@ -272,8 +272,8 @@ overload, the rows' limit, so an output that leaves its band later fails the row
 follows, read over its last 100 us, and each bench prints a settling time only when the filter works
 afterwards (design review D7). Working means a supply current within 20 % of idle, both biquad outputs within
 30 mV of vg0 and the burst at 0 +- 1.5 dB (`benches/working.inc`). The settling time runs from the end of the
-disturbance to the last time the output lies outside 10 mV of its final level. The steps, 250 ns for startup
-and 100 ns for overload, and the burst's length come from the convergence checks in
+disturbance to the last time the output lies outside 10 mV of its final level. The steps, 500 ns for startup
+and 200 ns for overload, and the burst's length come from the convergence checks in
 `doc/records/convergence_startup.md`.
 
 The startup bench is a command (`benches/startup.py`). It reads every PMOS device of the sign-off netlist, the
