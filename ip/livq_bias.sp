@@ -18,10 +18,11 @@ XCW vnw vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100
 
 * well switch: vnw tied to vdd until ns rises
 * The 30 us well lags any ramp, and the pair tails follow vdd, so their p+ sources would forward-bias into
-* it. XMWS ties vnw to vdd while ns is low. It is wide so that it already holds the well near 0.8 V of vdd.
+* it. XMWS ties vnw to vdd while ns is low, and is 100 um wide so that it conducts from about 0.8 V of supply.
 XMWS vnw ns vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=100 L=1 ad=29 as=29 pd=200.58 ps=200.58
-* ns rises at about 2 mV/us, slower than a 1 ms ramp, so the switch opens about 1.5 ms after the supply is
-* up. It then sits at vdd with no current, and XMWS is off with its gate on its source.
+* ns charges at about 2 mV/us, slower than a 1 ms ramp, from five copies of the tail bias at the longest L
+* the model takes (about 20 nA) into 10 pF. The switch then opens about 1.5 ms after the supply is up, and ns
+* sits at vdd with no current, so XMWS is off with its gate on its source.
 XMWP1 ns vba nw4 vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMWP2 nw4 vba nw3 vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMWP3 nw3 vba nw2 vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -68,7 +69,8 @@ XCX xr vss sky130_fd_pr__cap_mim_m3_1 W=173 L=173
 * start pulse: nst follows vdd until vbl is up, then falls at about 0.15 V/us
 * While nst is high, xr and gr are held at vss. The pairs' gates on xr would otherwise be lifted by the
 * tails and the well, and gr would wind up against the held xr. XMXS waits for vbl, which needs the whole
-* bias, so that a slow ramp holds xr too.
+* bias, so that a slow ramp holds xr too, and its 0.7 uA into 5 pF releases both about 20 us after.
+* XMXC is 10 um wide to hold xr against the pairs from the first volt, XMGC 2 um for the amplifier's 3 uA.
 XCXS nst vdd sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 XMXS nst vbl vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMXC xr nst vss vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58

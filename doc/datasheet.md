@@ -119,7 +119,7 @@ Biquad B alone, from `signoff run signoff/bqb.toml` (build/signoff/bqb). Verdict
 
 A ripple on vdd reaches the output 25.2 dB down at the tuned centre at tt, and 21.3 (ff_hot) to 44.1 dB
 (ss_cold) down over the corners (row supply_rejection, bench psrr, which also prints the largest gain from
-10 kHz to 1 MHz and the same from the vtune pin). A power-up lifts vds, xr or vg0 at most 28.6 mV above its
+10 kHz to 1 MHz and the same from the vtune pin). A power-up lifts vds, xr or vg0 at most 28.5 mV above its
 final level (row startup_vds_overshoot, ff_cold, xr during the 1 ms ramp). The stab bench opens each regulating loop inside the sign-off netlist,
 with both biquads extracted and the replica's loop in the bias cell, at vtune 0.10 and 0.60 V. The least
 phase margin is 49.3 deg (ff_hot, int2 of biquad B).
@@ -199,13 +199,14 @@ second biquad's layout, and were not run again on this circuit.
 
 ### Start-up and overload
 
-After the supply ramps (10 us or 1 ms), the output settles within 10 mV of its final level in 518 to 666 us
+After the supply ramps (10 us or 1 ms), the output settles within 10 mV of its final level in 520 to 668 us
 and the filter then works (row startup). No PMOS source or drain is forward-biased into its well by more than
-0.148 V during either ramp (row startup_well_forward, ss_cold), and vds, xr and vg0 rise at most 28.6 mV above
+0.148 V during either ramp (row startup_well_forward, ss_cold), and vds, xr and vg0 rise at most 28.5 mV above
 their final levels. These figures are from `signoff sim signoff/livq.toml startup --samples 0` at each corner,
 with both biquads extracted and the rest of the filter from its schematic. A switch ties the amplifiers' well
 to vdd for about 1.5 ms after power-up, so the supply rejection above holds from then on. After a 1.5 V peak
-overload at 100 and then 200 kHz, the filter recovers in 125 to 440 us (row overload_recovery). A 1 uA bleed in
+overload at 100 and then 200 kHz, the filter recovers in 130 us at tt and 442 us at ff_cold (row
+overload_recovery, `signoff sim signoff/livq.toml overload --samples 0`, same circuit). A 1 uA bleed in
 every transconductor keeps its cascode conducting when an overload cuts the triode device off.
 
 ![biquads A (left) and B (right), drawn by layout/biquad.py](layout.png)
