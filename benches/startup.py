@@ -89,7 +89,9 @@ def run(name, text, folder):
     """Run a deck; a failed measure that the bench expects is no error."""
     try:
         return run_deck(name, text, folder)
-    except BenchError:
+    except BenchError as exc:
+        if "reported an error" not in str(exc):
+            raise
         log = (folder / f"{name}.log").read_text()
         errors = [l for l in log.splitlines() if re.match(r"^\s*Error", l, re.I)]
         expected = [l for l in errors if re.match(rf"^\s*Error: measure\s+({'|'.join(MAY_FAIL)})\s", l)]

@@ -89,3 +89,17 @@ def test_wells_other_pair_largest(tmp_path):
 def test_wells_missing_or_garbled_pairs_fail(tmp_path, old, new):
     fig, _ = run_deck("wells_known.sp", tmp_path, edits=[(old, new)])
     assert fig.get("wf_ok") == "0"
+
+
+# --- the bench's own run (may_fail of its probes) ---------------------------------------------------------
+
+def test_run_lets_a_settling_probe_fail(tmp_path):
+    print("startup: ngspice with a settling probe that finds no crossing")
+    log = startup.run("probe", (CASES / "may_fail_probe.sp").read_text(), tmp_path)
+    assert "probe = 1" in log
+
+
+def test_run_fails_on_any_other_failed_measure(tmp_path):
+    text = (CASES / "may_fail_probe.sp").read_text().replace("st_c1", "wk_va")
+    with pytest.raises(BenchError):
+        startup.run("probe", text, tmp_path)
