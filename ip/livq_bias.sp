@@ -12,9 +12,25 @@ XMN0C iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=
 XMN0D iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN0E iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* vnw: the amplifiers' well, vdd filtered by 1.5 MOhm and 20 pF, carries only leakage
-XRW vdd vnw vss sky130_fd_pr__res_high_po W=0.35 L=1615
+* vnw: the amplifiers' well, vdd filtered by 4.5 MOhm and 20 pF (1.8 kHz), carries only leakage
+* The pairs' gates on xr see the well through their gate-to-body capacitance, so vnw must stay below -40 dB
+* of a supply ripple at 100 kHz; the well switch below starts it.
+XRW vdd vnw vss sky130_fd_pr__res_high_po W=0.35 L=4845
 XCW vnw vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100
+
+* well switch: vnw tied to vdd until ns rises
+* The well's filter lags any ramp, and the pair tails follow vdd, so their p+ sources would forward-bias into
+* it. XMWS ties vnw to vdd while ns is low, and is 100 um wide so that it conducts from about 0.8 V of supply.
+XMWS vnw ns vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=100 L=1 ad=29 as=29 pd=200.58 ps=200.58
+* ns charges at about 2 mV/us, slower than a 1 ms ramp, from five copies of the tail bias at the longest L
+* the model takes (about 20 nA) into 10 pF. The switch then opens about 1.5 ms after the supply is up, and ns
+* sits at vdd with no current, so XMWS is off with its gate on its source.
+XMWP1 ns vba nw4 vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWP2 nw4 vba nw3 vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWP3 nw3 vba nw2 vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWP4 nw2 vba nw1 vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWP5 nw1 vba vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCWS ns vss sky130_fd_pr__cap_mim_m3_1 W=70 L=70
 
 * vbs filter: 1.5 MOhm, 20 pF (5 kHz)
 * A reference that follows the supply (1.67 uA/V) would otherwise move every NMOS copy, vg0 and the
@@ -52,8 +68,20 @@ XTR3 nbp vbpc pr vdd sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 ad=11.6 as=11.6 pd=80
 XTR4 pr nbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=40 L=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * replica loop compensation, and xr held at high frequency, as it carries every biquad amplifier's gate
+* XCX is three times the pairs' gate-to-well capacitance on xr (about 20 pF while they are off), so the
+* well's rise during a slow ramp lifts xr by a quarter of the well.
 XCR gr vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100
-XCX xr vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100
+XCX xr vss sky130_fd_pr__cap_mim_m3_1 W=173 L=173
+
+* start pulse: nst follows vdd until vbl is up, then falls at about 0.15 V/us
+* While nst is high, xr and gr are held at vss. The pairs' gates on xr would otherwise be lifted by the
+* tails and the well, and gr would wind up against the held xr. XMXS waits for vbl, which needs the whole
+* bias, so that a slow ramp holds xr too, and its 0.7 uA into 5 pF releases both about 20 us after.
+* XMXC is 10 um wide to hold xr against the pairs from the first volt, XMGC 2 um for the amplifier's 3 uA.
+XCXS nst vdd sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+XMXS nst vbl vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXC xr nst vss vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMGC gr nst vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vbp filter: 0.93 MOhm, 80 pF, as its noise enters all twelve PMOS sources
 * vbp must follow vdd within about -65 dB at 100 kHz, because a PMOS source turns vbp - vdd into a current
@@ -91,5 +119,7 @@ CWBL vbl vss 100f
 CWNW vnw vss 100f
 CWXR xr vss 10f
 CWGR gr vss 10f
+CWNS ns vss 10f
+CWST nst vss 10f
 
 .ends livq_bias
