@@ -1,4 +1,7 @@
 * livq ac tuned response
+
+* KLU solver, as no noise analysis runs here
+.options klu
 .include benches/fixture.inc
 Vsig src 0 dc 1.65 ac 1
 

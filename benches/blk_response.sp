@@ -1,4 +1,7 @@
 * livq blk_response tuned response for the plot
+
+* KLU solver, as no noise analysis runs here
+.options klu
 .include benches/fixture.inc
 Vsig src 0 dc 1.65 ac 1
 

@@ -1,4 +1,7 @@
 * livq bqa biquad A alone
+
+* KLU solver, as no noise analysis runs here
+.options klu
 .include ip/livq_bqa.sp
 .include ip/livq_bias.sp
 .include ip/livq_amp.sp

@@ -1,4 +1,7 @@
 * livq bqb biquad B alone
+
+* KLU solver, as no noise analysis runs here
+.options klu
 .include ip/livq_bqb.sp
 .include ip/livq_bias.sp
 .include ip/livq_amp.sp

@@ -1,4 +1,7 @@
 * livq function 100 mV rms tone
+
+* KLU solver, as no noise analysis runs here
+.options klu
 .include benches/fixture.inc
 Vsig src 0 dc 1.65 ac 1 sin(1.65 0.141421 100k)
 

@@ -1,4 +1,7 @@
 * livq gain_at_level 100 kHz gain at 300 mV rms out
+
+* KLU solver, as no noise analysis runs here
+.options klu
 .include benches/fixture.inc
 Vsig src 0 dc 1.65 ac 1 sin(1.65 0.424264 100k)
 

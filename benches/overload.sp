@@ -1,4 +1,7 @@
 * livq overload recovery
+
+* KLU solver, as no noise analysis runs here
+.options klu
 .include benches/fixture.inc
 
 * Add the overload below Vsig, in series, so that src stays the source's open-circuit voltage.

@@ -1,4 +1,7 @@
 * livq psrr supply and vtune to output
+
+* KLU solver, as no noise analysis runs here
+.options klu
 .include ip/livq_bqa.sp
 .include ip/livq_bqb.sp
 .include ip/livq.sp

@@ -104,6 +104,7 @@ def broken_netlist(netlist_text, top_text, bqb_text):
 def deck(header, lines, names):
     body = [
         "* livq stab loops in place",
+        ".options klu",
         f".include {header}",
         *lines,
         "Vdd vdd 0 {vdd}",

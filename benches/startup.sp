@@ -1,4 +1,7 @@
 * livq startup settling after a supply ramp
+
+* KLU solver, as no noise analysis runs here
+.options klu
 .include ip/livq_bqa.sp
 .include ip/livq_bqb.sp
 .include ip/livq.sp

@@ -1,4 +1,7 @@
 * livq supply idle current
+
+* KLU solver, as no noise analysis runs here
+.options klu
 .include benches/fixture.inc
 Vsig src 0 dc 1.65 ac 1
 

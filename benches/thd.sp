@@ -1,4 +1,7 @@
 * livq thd output at 1 % THD and band edges
+
+* KLU solver, as no noise analysis runs here
+.options klu
 .include benches/fixture.inc
 Vsig src 0 dc 1.65 ac 1 sin(1.65 0.4 100k)
 

@@ -3,8 +3,9 @@ Design review table
 
 livq was reviewed four times. The architecture was reviewed before any circuit was drawn (D1 to D10), the
 cells after their first cut (case 1), the first release on the schematic at five corners and six crossings
-(R1 to R4), and the release with biquad A extracted under supply ripple, loops opened in place and signals at
-the rated level (R5 to R12). Each row below gives the failing case, its severity, the fix or the reason for none, and
+(R1 to R4), the release with biquad A extracted under supply ripple, loops opened in place and signals at
+the rated level (R5 to R12), and the first generation with both biquads drawn under real conditions (R13 to
+R22). Each row below gives the failing case, its severity, the fix or the reason for none, and
 the test, row or run that covers it. You find the rows in ``signoff/livq.toml`` (the locked limits and the
 project's own rows), ``signoff/bqa.toml`` and ``signoff/bqb.toml``. "Run" figures of R5 to R12 come from
 ``signoff run signoff/livq.toml`` on this tree, with both biquads extracted (C only) and the rest as
@@ -164,3 +165,73 @@ the Python budget, ``python3 -m budget``, not from the real-number model in ``mo
      - Low
      - Each figure names its run or goes. The swing-window test is six tests, two of them listed misses.
      - ``doc/design_notes.md``, ``doc/failures.md`` and ``tests/test_budget.py``.
+   * - R13
+     - A 10 us power-up forward-biases the amplifier pairs' sources into their well by 0.56 V, as the well is a
+       30 us RC line.
+     - High
+     - A PMOS switch ties the well vnw to vdd until a slow gate opens it about 1.5 ms after power-up.
+     - Row startup_well_forward (every PMOS source and drain against its well, read from the sign-off
+       netlist, both ramps, every corner), ``tests/test_startup.py``.
+   * - R14
+     - xr overshoots 177 mV at tt and 435 mV at ff_cold at power-up, while the row watched vds alone.
+     - High
+     - A start pulse holds xr and gr at vss until vbl is up; xr's capacitor is 60 pF.
+     - Row startup_vds_overshoot over vds, xr and vg0 at every corner, ``tests/test_startup.py``.
+   * - R15
+     - The -21 dB of supply rejection at the centre is two paths of -8 to -12 dB cancelling, and it reads
+       -19.3 dB inside the passband at ff_hot on 3.6 V.
+     - High
+     - Pair dummies off vdd, on vnw. vbp, vba and vbpc follow vdd through larger filter capacitors, over a vdd
+       plate and beside vdd in the biquads. vnw is filtered by 4.5 MOhm.
+     - Row supply_rejection, the largest gain from 96.5 to 103.5 kHz at every corner and at 3.0 and 3.6 V;
+       the psrr bench prints each path's share. Known-answer cases of ``benches/rejection.inc``.
+   * - R16
+     - With a reference current that follows the supply by 1.67 uA/V, supply rejection is -17.2 dB at ff_hot,
+       through vbs.
+     - Medium
+     - vbs is filtered by 1.5 MOhm and 20 pF. The datasheet states 1.67 uA/V as the most a reference may
+       have.
+     - The psrr bench feeds iref with that sensitivity and prints the reference's share (share_iref_db).
+   * - R17
+     - Each inverter amplifier is placed seven times over itself, the top-plate contact is booked as wiring
+       that silicon shields, and a dummy takes the tail's junction area.
+     - Medium
+     - Placed once. Top plates joined beside the plates by tabs, and both biquads trimmed again. Dummies on
+       islands of their own on vnw.
+     - ``tests/test_layout.py`` (instances in the GDS, met4 over the plates, the dummies' terminals and
+       areas), ``tests/test_node_totals.py``, LVS in ``signoff/bqa.toml`` and ``signoff/bqb.toml``.
+   * - R18
+     - CI took 138.5 CPU-minutes for livq alone.
+     - High
+     - Each transient as long as its settling needs at the step a convergence check allows, faults aimed at
+       short benches (the replica-bleed fault at row idle_level from the supply bench), Icarus checks the
+       model on a shorter noise record, and the tuning sweeps take fewer points.
+     - ``doc/records/convergence_thd.md`` and ``doc/records/convergence_startup.md``; ``.ci/run`` under
+       ``/usr/bin/time`` on a clean clone.
+   * - R19
+     - A 96.5 kHz tone self-modulates below the centre's 1 % drive (a line at -6 dBc in biquad B).
+     - High
+     - None in this generation. The damping falls with amplitude through the inverters' second harmonic and
+       Cq's MOS part; in livq_fd the even order is common mode.
+     - Row edge_spurs (pending, with its figures) and the known-answer cases of ``benches/spur.inc``.
+   * - R20
+     - The 1 % THD level at 96.5 kHz is 296.8 mV at ss_hot, where the row tests 100 kHz alone.
+     - Medium
+     - The thd bench prints each edge's THD at the centre's 1 % drive. The search at the edges was not
+       added.
+     - The thd bench's edge_lo_thd_pct and edge_hi_thd_pct.
+   * - R21
+     - The passband widens with level, +1.70 dB at 96.5 kHz at tt, and gain_at_level was read 500 us after
+       the tone started, before it settled.
+     - Medium
+     - gain_at_level reads the gain after 1 ms at 100 ns. The tone.inc comment on the step comes from a
+       check.
+     - Row edge_gain_at_level (pending, with its figures), row gain_at_level, and
+       ``doc/records/convergence_thd.md``.
+   * - R22
+     - The model's noise is 23 to 46 % above the noise row, and the datasheet quoted the model's dynamic range
+       as the filter's.
+     - Medium
+     - The model's noise and 1 % level stand as stretch rows beside the transistor rows. The documents quote
+       the dynamic range from the transistor rows of one run, with the model's beside it.
+     - Stretch rows model_noise and model_out_1pct_thd; README and datasheet.

@@ -344,3 +344,87 @@ distortion at ff_cold is an open point of the thd row.
 - Left as built (MD L = 12 um): the row stays in `signoff/pending` with its figure. The wider window needs
   more upper headroom at ss_hot than a 3.0 V supply leaves, which is the second generation's swing per
   device.
+
+## Each inverter amplifier drawn seven times over itself
+- Seen: biquad.py placed each livq_ampv once for every pin it read (28 instances for four amplifiers). The
+  copies overlapped exactly, so Magic merged them and LVS device counts did not show it.
+- Cause: `place()` was called inside the comprehension over the pin map.
+- Fix: each amplifier is placed once and its pins are read from that placement. `tests/test_layout.py` counts
+  every amplifier's instances in the GDS against the cells.
+
+## The top-plate contact was booked as wiring
+- Seen: Magic booked the 2 um met4 strip over each MIM unit as met4 to met3 capacitance (3.02 fF a unit), 269
+  of out's 509 fF and 329 of v2's 517 fF in biquad A, and the unit counts had been trimmed against it.
+- Cause: its deck counts met4 over capm as met4 over the met3 bottom plate, which the top plate shields in
+  silicon.
+- Fix: each row of top plates joins on a 0.3 um met4 line beside the plates, with two via3 tabs a unit, so
+  about 0.05 fF a unit is left over the plates. Both biquads were trimmed again to their node totals
+  (`layout/node_totals.py`, every node within 0.003 %).
+
+## Pair dummies on vdd and on the tail
+- Seen: the dummies' gates on vdd coupled vdd into the quiet well vnw (design review R15, -15.6 dB), and a
+  dummy with source and drain on the tail took the whole tail node's junction area in the extraction.
+- Fix: each dummy is its own diffusion island with every terminal on vnw, its own instance and junction
+  areas. The islands widened each amplifier by 1.22 um, which pushed the third livq_ampv into the core's bias
+  trunks (m3 spacing). The two livq_ampv pairs moved 2.5 um outward, and each biquad is 445 um x 311 um.
+- The former -25.2 dB of supply rejection was the dummies' path cancelling the vbp path: with the dummies off
+  vdd, the psrr bench read -9.7 dB at tt. See the next note.
+
+## Supply rejection rested on a cancellation
+- Seen: with the psrr bench over 96.5 to 103.5 kHz and iref following vdd by 1.67 uA/V, -18.9 dB at tt with
+  the dummies on vdd and -6.4 dB without them (scratch runs of the bench's own deck). Each path's share, from
+  its line's filter capacitor raised to 1 F: vbp -6.5 dB, vnw -24 dB, vbpc -20 dB, vba -20 dB, xr -22 dB, the
+  reference (through vbs) -24 dB.
+- Cause: a PMOS source turns vbp - vdd into current, which each resonator lifts by Q (vbp to output +42 dB at
+  tt, +45 dB at ff_cold). vbp's load to quiet nets (vnw and vss under the bias lines, about 50 fF in the drawn
+  biquads) against its 20 pF filter capacitor left vbp 51 dB below vdd. vbs passed the reference's ripple to
+  every NMOS copy, and vba and vbpc, with 0.8 pF each, followed vdd only to -26 and -30 dB.
+- Attempt 1, vbp's capacitor 60 pF (resistor scaled to keep 74 us): -19.5 dB at tt, the vbp share -15.8 dB.
+- Attempt 2, the vba and vbpc capacitors 40 pF each: the total rose to -19.9 dB at ff_cold, as their shares no
+  longer cancelled vbp's.
+- Fix: the bias lines run in the biquads in two groups, the vss-held ones (vds, vbl, vnw) below vdd and the
+  vdd-following ones (vbp, vbpc, vba) above it, over a met2 plate on vdd. vbp 80 pF with 0.93 MOhm, vba and
+  vbpc 20 pF with 1.5 MOhm, vbs 1.5 MOhm with 20 pF of NMOS gate oxide, vnw 4.5 MOhm.
+
+## The well lagged the supply at power-up
+- Seen: a 10 us ramp forward-biased the pair tails 0.53 to 0.56 V into vnw (design review R13).
+- Cause: the well was a 30 us RC line and the tails follow vdd.
+- Attempt: one W=1 L=20 PMOS charging the switch's gate into 1.8 pF opened it during the 1 ms ramp, leaving
+  0.24 V forward at tt. L = 100 um is outside the model's range.
+- Fix: XMWS (W = 100 um) ties vnw to vdd until its gate ns rises. Five L = 20 um copies of the tail bias in
+  series charge ns into 10 pF, so the switch opens about 1.5 ms after the supply is up.
+
+## xr overshot at power-up
+- Seen: xr rose 0.49 V at tt on the 10 us ramp while gr sat at 0 (design review R14).
+- Cause: the biquad pairs' gates on xr (about 20 pF) were lifted by the tails and the well, and the replica
+  loop can only pull xr up.
+- Attempt 1, xr held at vss by a start pulse: gr wound up to 1.79 V, and xr overshot 215 mV on release.
+- Attempt 2, xr and gr held, the pulse released by vbs: vbs is up at a low supply, so the 1 ms ramp held
+  nothing and xr rose 104 mV at ff_cold.
+- Fix: the pulse holds xr and gr and is released by vbl, which needs the whole bias; XCX is 60 pF.
+
+## Coarse steps in the overload and thd benches
+- Seen: the overload bench at 300 and 500 ns read 136 and 117 us against 431 us at 50 ns (ff_cold); the thd
+  search at 400 ns read 326.9 mV against 314.8 mV at 50 ns (ss_hot).
+- Cause: a coarse step damps the ringing and warps frequency.
+- Fix: the steps of `doc/records/convergence_startup.md` and `doc/records/convergence_thd.md`, each within a
+  tenth of its row's margin at the corner with the least margin.
+
+## gain_at_level read before it settled
+- Seen: at ff_cold with 0.3236 V peak in, the gain read 2.33 dB after 500 us at 50 ns and 2.74 dB after 2 ms.
+  It rises with a 220 us time constant after the 66 us envelope has settled.
+- Cause: the 500 us settle came from the envelope's time constant alone.
+- Fix: short runs aim the drive, then runs settled 1 ms at 100 ns read the gain, about 0.08 dB low. The row
+  reads +2.47 dB at ff_cold (was +2.33).
+- The comment in tone.inc that a 50 ns step reads THD 0.6 % below 20 ns was wrong: at ss_hot's 1 % drive THD
+  reads 0.9978 % at 50 ns and 0.9980 % at 100 ns.
+
+## Band-edge tones at the 1 % drive (rows edge_spurs and edge_gain_at_level pending)
+- Seen: `signoff sim signoff/livq.toml thd --corner tt --samples 0`: the 96.5 kHz tone at the centre's 1 %
+  drive (0.721 V peak) carries a line at 87.2 kHz at -5.64 dBc, THD 1.73 %, and its gain is -0.69 dB against
+  -3.24 dB small-signal (+2.55 dB). The 96.5 kHz gain also rises +2.05 dB at ss_cold and +1.80 dB at ff_cold,
+  and the 103.5 kHz gain falls 2.86 dB at ff_hot.
+- Cause: biquad B is driven 6 kHz below its centre and its damping falls with amplitude, through the
+  inverters' second harmonic and Cq's MOS part (design review R7, R19). The passband widens with level.
+- Fix: none in this generation. The rows stay in `signoff/pending` with their figures; in livq_fd the even
+  order is common mode.
