@@ -2,6 +2,7 @@
 
 import csv
 import json
+import math
 import re
 import sys
 from pathlib import Path
@@ -61,11 +62,14 @@ def table(config, title_note):
         name, where = v["row"], v["where"]
         if name not in rows:
             continue
-        corner = where.split(",")[0].strip()
+        corner, _, at = where.split(",")[0].strip().partition(" ")
         text = f"{float(v['value']):.5g}"
         if "sample" in where:
             text += f" ({where.split(',', 1)[1].strip()})"
-        cells.setdefault(name, {})[corner] = text
+        if at:
+            text += f" ({at.replace('vdd=', '')} V)"
+        got = cells.setdefault(name, {})
+        got[corner] = f"{got[corner]}, {text}" if corner in got else text
         netlists[name] = v.get("netlist", "")
     lines = [f"{title_note} Verdict of that run: {report.get('verdict', 'none recorded')}.", "",
              "| row | limit | unit | " + " | ".join(CORNERS) + " | from |",
@@ -76,6 +80,31 @@ def table(config, title_note):
         src = source_of(figure, netlists.get(name, "")) if got else "not measured"
         lines.append(f"| {name} | {lim} | {unit} | " + " | ".join(marks) + f" | {src} |")
     return lines
+
+
+def dynamic_range_db(out_mv, noise_uv):
+    """Output at 1% THD over integrated noise, in dB."""
+    if not (out_mv > 0 and noise_uv > 0):
+        raise ValueError(f"no dynamic range from {out_mv} mV and {noise_uv} uV")
+    return 20 * math.log10(out_mv * 1e-3 / (noise_uv * 1e-6))
+
+
+def range_table(values):
+    """Dynamic range at each corner from the transistor rows noise and out_1pct_thd, the model's beside it."""
+    got = {}
+    for v in values:
+        if v["row"] in ("noise", "out_1pct_thd", "dynamic_range") and "sample" not in v["where"]:
+            got[(v["row"], v["where"].split(",")[0].strip())] = float(v["value"])
+    transistors, model = [], []
+    for c in CORNERS:
+        if ("noise", c) not in got or ("out_1pct_thd", c) not in got or ("dynamic_range", c) not in got:
+            sys.exit(f"build/signoff/livq/spec/values.csv: no noise, out_1pct_thd or dynamic_range figure at {c}")
+        transistors.append(f"{dynamic_range_db(got[('out_1pct_thd', c)], got[('noise', c)]):.1f}")
+        model.append(f"{got[('dynamic_range', c)]:.1f}")
+    return ["Dynamic range, the 1% THD level over the integrated noise, from the rows out_1pct_thd and noise of the "
+            "same run (schematic, both biquads extracted), and the model's stretch row dynamic_range beside it.", "",
+            "| dynamic range (dB) | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS),
+            "| transistors | " + " | ".join(transistors) + " |", "| model | " + " | ".join(model) + " |"]
 
 
 def logged(config, bench, corner, name):
@@ -114,6 +143,7 @@ def main():
                   "the row does not hold.")
     lines += [""] + table("bqa", "Biquad A alone, from `signoff run signoff/bqa.toml` (build/signoff/bqa).")
     lines += [""] + table("bqb", "Biquad B alone, from `signoff run signoff/bqb.toml` (build/signoff/bqb).")
+    lines += [""] + range_table(load("livq")[1])
     block = "\n".join([BEGIN, *lines, END])
     for target in TARGETS:
         text = target.read_text()

@@ -56,8 +56,9 @@ XNU0 nu nu vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4 ad=1.45 as=1.45 pd=10.58
 XNU1 nbc nu vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * vbpc diode: W/L = 2/1, overdrive 4.5 x T3's
 XMPC nbc nbc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* vbpc filter: 1.5 MOhm, 20 pF, so the cascodes' gates follow vdd at the ripple
-XRC nbc vbpc vdd sky130_fd_pr__res_high_po W=0.35 L=1615
+* vbpc filter: 93 kOhm, 20 pF, so the cascodes' gates follow vdd at the ripple
+* A slower vbpc holds the replica's cascode off after the start pulse, and gr then winds up (xr 95 mV over).
+XRC nbc vbpc vdd sky130_fd_pr__res_high_po W=0.35 L=100
 XCC vbpc vdd sky130_fd_pr__cap_mim_m3_1 W=100 L=100
 
 * replica of livq_int at vg0, xr held at vds by the amplifier outside (gr)

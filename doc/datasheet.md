@@ -70,45 +70,58 @@ From `signoff run signoff/livq.toml` (build/signoff/livq). An empty cell is a co
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | from |
 |---|---|---|---|---|---|---|---|---|
-| tune_low | at most 90 | kHz | 32.945 | 44.154 | 21.064 | 58.193 | 27.944 | schematic, both biquads extracted |
-| tune_high | at least 112 | kHz | 184.95 | 249.59 | 117.16 | 329.14 | 155.05 | schematic, both biquads extracted |
-| untuned_centre | none (stretch) | kHz | 99.738 | 134.54 | 63.364 | 177.25 | 83.862 | schematic, both biquads extracted |
-| vtune_at_100k | none (stretch) | V | 0.31496 | 0.23137 | 0.50705 | 0.17436 | 0.37756 | schematic, both biquads extracted |
-| centre | 99.5 to 100.5 | kHz | 100.03 | 100.02 | 100.03 | 100.01 | 100.04 | schematic, both biquads extracted |
-| bandwidth | 6 to 8 | kHz | 7.0438 | 7.0502 | 7.073 | 7.006 | 7.0376 | schematic, both biquads extracted |
-| peak_gain | -1.5 to 1.5 | dB | -0.040771 | 0.29728 | -0.45796 | 0.40531 | -0.28378 | schematic, both biquads extracted |
-| atten_50k | at least 40 | dB | 53.283 | 53.525 | 52.762 | 53.85 | 53.162 | schematic, both biquads extracted |
-| atten_200k | at least 40 | dB | 53.148 | 53.424 | 52.604 | 53.747 | 52.991 | schematic, both biquads extracted |
-| noise | at most 600 | uV | 469.56 | 418.17 | 425.03 | 523.3 | 531.52 | schematic, both biquads extracted |
-| out_1pct_thd | at least 300 | mV | 476.89 | 375.97 | 313.6 | 335.47 | 557.55 | schematic, both biquads extracted |
+| tune_low | at most 90 | kHz | 32.937 | 44.104 | 21.044 | 58.235 | 27.976 | schematic, both biquads extracted |
+| tune_high | at least 112 | kHz | 184.9 | 249.46 | 117.08 | 329.58 | 155.25 | schematic, both biquads extracted |
+| untuned_centre | none (stretch) | kHz | 99.742 | 134.42 | 63.306 | 177.45 | 83.958 | schematic, both biquads extracted |
+| vtune_at_100k | none (stretch) | V | 0.31495 | 0.23153 | 0.50734 | 0.1742 | 0.37722 | schematic, both biquads extracted |
+| centre | 99.5 to 100.5 | kHz | 100.03 | 100 | 99.995 | 100.03 | 100.07 | schematic, both biquads extracted |
+| bandwidth | 6 to 8 | kHz | 7.0188 | 7.0444 | 7.0435 | 6.9877 | 6.9899 | schematic, both biquads extracted |
+| peak_gain | -1.5 to 1.5 | dB | -0.015332 | 0.29406 | -0.43081 | 0.42117 | -0.23228 | schematic, both biquads extracted |
+| atten_50k | at least 40 | dB | 53.179 | 53.383 | 52.643 | 53.75 | 53.094 | schematic, both biquads extracted |
+| atten_200k | at least 40 | dB | 53.085 | 53.333 | 52.537 | 53.691 | 52.955 | schematic, both biquads extracted |
+| noise | at most 600 | uV | 462.52 | 413.97 | 417.37 | 517.79 | 523.1 | schematic, both biquads extracted |
+| out_1pct_thd | at least 300 | mV | 477.23 | 374.75 | 317.26 | 333.81 | 557.84 | schematic, both biquads extracted |
 | supply_current | at most 280 | uA | 236.83 |  |  |  |  | schematic, both biquads extracted |
-| peak_gain_sigma | at most 0.5 | dB | 0.22506 (sigma of 30 samples) |  |  |  |  | schematic, both biquads extracted |
-| function_tt | -1.5 to 1.5 | dB | -0.027439 |  |  |  |  | schematic, both biquads extracted |
-| loop_stability | at least 45 | deg | 52.553 | 56.733 | 53.975 | 51.598 | 49.292 | schematic, both biquads extracted |
-| startup | at most 1000 | us | 567.99 | 653.84 | 652.27 | 571.97 | 505.31 | schematic, both biquads extracted |
-| model_bandwidth | at most 5 | % | 0.7571 | 0.5538 | 0.6768 | 0.9378 | 1.128 | model |
-| dynamic_range | at least 60 (stretch) | dB | 57.38 | 56 | 60.13 | 52.42 | 57.8 | model |
-| im3 | at most -50 (stretch) | dBc | -21.95 | -16.61 | -27.45 | -16.45 | -25.83 | model |
-| inverter_noise_ff_cold | at most 600 | uV |  |  |  | 523.3 |  | schematic, both biquads extracted |
-| peak_gain_sigma_ff_cold | at most 0.5 | dB |  |  |  | 0.34151 (sigma of 30 samples) |  | schematic, both biquads extracted |
-| peak_gain_sigma_ss_hot | at most 0.5 | dB |  |  | 0.18769 (sigma of 30 samples) |  |  | schematic, both biquads extracted |
-| overload_recovery | at most 1000 | us | 125.29 | 376.36 | 130.62 | 440.04 | 130.38 | schematic, both biquads extracted |
-| stagger_ratio | 1.04965 to 1.05175 |  | 1.0514 |  |  |  |  | schematic, both biquads extracted |
-| gain_at_level | -1.5 to 1.5 | dB | 0.78785 | 1.8741 | -0.049197 | 2.3284 | 0.21241 | schematic, both biquads extracted |
-| supply_rejection | at most -20 | dB | -25.196 | -44.059 | -25.012 | -25.758 | -21.277 | schematic, both biquads extracted |
-| startup_vds_overshoot | at most 100 | mV | 9.9906 | 11.268 | 10.081 | 11.655 | 10.11 | schematic, both biquads extracted |
+| peak_gain_sigma | at most 0.5 | dB | 0.22886 (sigma of 30 samples) |  |  |  |  | schematic, both biquads extracted |
+| function_tt | -1.5 to 1.5 | dB | 0.031882 |  |  |  |  | schematic, both biquads extracted |
+| loop_stability | at least 45 | deg | 53.227 | 57.52 | 54.703 | 52.273 | 49.793 | schematic, both biquads extracted |
+| startup | at most 1000 | us | 575.54 | 632.03 | 539.94 | 616.81 | 507 | schematic, both biquads extracted |
+| model_bandwidth | at most 5 | % | 0.1572 | 0.003211 | 0.2077 | 0.614 | 0.4275 | model |
+| dynamic_range | at least 60 (stretch) | dB | 57.67 | 56.21 | 60.48 | 52.65 | 58.23 | model |
+| im3 | at most -50 (stretch) | dBc | -22.17 | -16.82 | -27.64 | -16.39 | -26.03 | model |
+| inverter_noise_ff_cold | at most 600 | uV |  |  |  | 517.79 |  | schematic, both biquads extracted |
+| peak_gain_sigma_ff_cold | at most 0.5 | dB |  |  |  | 0.38216 (sigma of 30 samples) |  | schematic, both biquads extracted |
+| peak_gain_sigma_ss_hot | at most 0.5 | dB |  |  | 0.17526 (sigma of 30 samples) |  |  | schematic, both biquads extracted |
+| overload_recovery | at most 1000 | us | 129.96 | 368.23 | 130.77 | 424.5 | 125.83 | schematic, both biquads extracted |
+| stagger_ratio | 1.04965 to 1.05175 |  | 1.0511 |  |  |  |  | schematic, both biquads extracted |
+| gain_at_level | -1.5 to 1.5 | dB | 0.89306 | 1.9485 | 0.0057328 | 2.5823 | 0.33426 | schematic, both biquads extracted |
+| idle_level | -50 to 50 | mV | 10.88 | 9.41 | 8.746 | 11.83 | 14.164 | schematic, both biquads extracted |
+| supply_rejection | at most -20 | dB |  |  |  |  |  | schematic, both biquads extracted |
+| startup_vds_overshoot | at most 100 | mV | 21.562 | 35.657 | 95.002 | 40.1 | 16.093 | schematic, both biquads extracted |
+| startup_well_forward | at most 0.3 | V | 0.10801 | 0.13144 | 0.076908 | 0.16166 | 0.092967 | schematic, both biquads extracted |
+| model_noise | at most 600 (stretch) | uV | 600.2 | 558.2 | 501.6 | 742.6 | 658.7 | model |
+| model_out_1pct_thd | at least 300 (stretch) | mV | 459.1 | 360.7 | 530.4 | 318.5 | 537.1 | model |
+| edge_spurs | at most -40 | dBc | -5.9286 | -92.5 | -92.769 | -92.269 | -64.841 | schematic, both biquads extracted |
+| edge_gain_at_level | -1.5 to 1.5 | dB | 2.5593 | 2.0627 | 0.74592 | 1.7464 | -2.851 | schematic, both biquads extracted |
 
 Biquad A alone, from `signoff run signoff/bqa.toml` (build/signoff/bqa). Verdict of that run: PASS.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | from |
 |---|---|---|---|---|---|---|---|---|
-| bqa_q | 18.2 to 22.2 |  | 20.306 |  | 19.238 | 21.561 |  | extracted |
+| bqa_q | 18.2 to 22.2 |  | 20.032 |  | 18.974 | 21.274 |  | extracted |
 
 Biquad B alone, from `signoff run signoff/bqb.toml` (build/signoff/bqb). Verdict of that run: PASS.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | from |
 |---|---|---|---|---|---|---|---|---|
-| bqb_q | 18.2 to 22.2 |  | 20.422 |  | 19.296 | 21.761 |  | extracted |
+| bqb_q | 18.2 to 22.2 |  | 20.134 |  | 19.013 | 21.469 |  | extracted |
+
+Dynamic range, the 1% THD level over the integrated noise, from the rows out_1pct_thd and noise of the same run (schematic, both biquads extracted), and the model's stretch row dynamic_range beside it.
+
+| dynamic range (dB) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| transistors | 60.3 | 59.1 | 57.6 | 56.2 | 60.6 |
+| model | 57.7 | 56.2 | 60.5 | 52.6 | 58.2 |
 <!-- rows: end -->
 
 ![tuned response at the five corners](response.png)
