@@ -26,8 +26,12 @@ corner, and every capacitor is drawn from one 10 um x 10 um MIM unit.
 
 The regulating amplifiers hold each triode drain at xr, the replica's own held drain, which follows vtune
 through a 1.5 MOhm, 20 pF filter. Their input pairs sit in n-wells on vnw, a filtered copy of vdd, so a ripple
-on the supply reaches neither the drains nor the integrators' current inputs, and a fast power-up pumps no
-bias line.
+on the supply reaches neither the drains nor the integrators' current inputs. The bias lines that set the
+PMOS sources, cascodes and tails (vbp, vbpc, vba) follow vdd through large filter capacitors and run in the
+biquads beside vdd over a vdd plate, and vbs filters the reference current, so each path from the supply to
+the output stays 23 dB or more below the output on its own. At power-up a switch ties vnw to vdd and a start
+pulse holds xr and gr at vss until the bias is up, so no p+ diffusion is forward-biased into its well and xr
+does not overshoot.
 
 Both biquads are drawn by one script (`layout/biquad.py`, each 445 um x 311 um) and checked in KLayout's and
 Magic's DRC and by Magic and netgen's LVS (`signoff/bqa.toml`, `signoff/bqb.toml`). Their extractions (C only)
@@ -54,65 +58,75 @@ From `signoff run signoff/livq.toml` (build/signoff/livq). An empty cell is a co
 |---|---|---|---|---|---|---|---|---|
 | tune_low | at most 90 | kHz | 32.937 | 44.104 | 21.044 | 58.235 | 27.976 | schematic, both biquads extracted |
 | tune_high | at least 112 | kHz | 184.9 | 249.46 | 117.08 | 329.58 | 155.25 | schematic, both biquads extracted |
-| untuned_centre | none (stretch) | kHz | 99.742 | 134.42 | 63.306 | 177.45 | 83.958 | schematic, both biquads extracted |
-| vtune_at_100k | none (stretch) | V | 0.31495 | 0.23153 | 0.50734 | 0.1742 | 0.37722 | schematic, both biquads extracted |
-| centre | 99.5 to 100.5 | kHz | 100.03 | 100 | 99.995 | 100.03 | 100.07 | schematic, both biquads extracted |
-| bandwidth | 6 to 8 | kHz | 7.0188 | 7.0444 | 7.0435 | 6.9877 | 6.9899 | schematic, both biquads extracted |
-| peak_gain | -1.5 to 1.5 | dB | -0.015332 | 0.29406 | -0.43081 | 0.42117 | -0.23228 | schematic, both biquads extracted |
-| atten_50k | at least 40 | dB | 53.179 | 53.383 | 52.643 | 53.75 | 53.094 | schematic, both biquads extracted |
-| atten_200k | at least 40 | dB | 53.085 | 53.333 | 52.537 | 53.691 | 52.955 | schematic, both biquads extracted |
-| noise | at most 600 | uV | 462.52 | 413.97 | 417.37 | 517.79 | 523.1 | schematic, both biquads extracted |
-| out_1pct_thd | at least 300 | mV | 477.23 | 374.75 | 317.26 | 333.81 | 557.84 | schematic, both biquads extracted |
-| supply_current | at most 280 | uA | 236.83 |  |  |  |  | schematic, both biquads extracted |
-| peak_gain_sigma | at most 0.5 | dB | 0.22886 (sigma of 30 samples) |  |  |  |  | schematic, both biquads extracted |
-| function_tt | -1.5 to 1.5 | dB | 0.031882 |  |  |  |  | schematic, both biquads extracted |
+| untuned_centre | none (stretch) | kHz | 99.742 | 134.42 | 63.307 | 177.45 | 83.958 | schematic, both biquads extracted |
+| vtune_at_100k | none (stretch) | V | 0.31495 | 0.23153 | 0.50733 | 0.1742 | 0.37722 | schematic, both biquads extracted |
+| centre | 99.5 to 100.5 | kHz | 100.03 | 100 | 99.994 | 100.03 | 100.07 | schematic, both biquads extracted |
+| bandwidth | 6 to 8 | kHz | 7.0147 | 7.0404 | 7.0426 | 6.975 | 6.9831 | schematic, both biquads extracted |
+| peak_gain | -1.5 to 1.5 | dB | -0.011135 | 0.29862 | -0.42989 | 0.43395 | -0.22626 | schematic, both biquads extracted |
+| atten_50k | at least 40 | dB | 53.184 | 53.39 | 52.647 | 53.761 | 53.099 | schematic, both biquads extracted |
+| atten_200k | at least 40 | dB | 53.088 | 53.336 | 52.537 | 53.699 | 52.957 | schematic, both biquads extracted |
+| noise | at most 600 | uV | 462.59 | 414.12 | 417.41 | 517.85 | 523.16 | schematic, both biquads extracted |
+| out_1pct_thd | at least 300 | mV | 477.19 | 374.72 | 317.3 | 333.56 | 557.99 | schematic, both biquads extracted |
+| supply_current | at most 280 | uA | 236.82 |  |  |  |  | schematic, both biquads extracted |
+| peak_gain_sigma | at most 0.5 | dB | 0.22837 (sigma of 30 samples) |  |  |  |  | schematic, both biquads extracted |
+| function_tt | -1.5 to 1.5 | dB | 0.0328 |  |  |  |  | schematic, both biquads extracted |
 | loop_stability | at least 45 | deg | 53.227 | 57.52 | 54.703 | 52.273 | 49.793 | schematic, both biquads extracted |
-| startup | at most 1000 | us | 575.54 | 632.03 | 539.94 | 616.81 | 507 | schematic, both biquads extracted |
-| model_bandwidth | at most 5 | % | 0.1572 | 0.003211 | 0.2077 | 0.614 | 0.4275 | model |
-| dynamic_range | at least 60 (stretch) | dB | 57.67 | 56.21 | 60.48 | 52.65 | 58.23 | model |
-| im3 | at most -50 (stretch) | dBc | -22.17 | -16.82 | -27.64 | -16.39 | -26.03 | model |
-| inverter_noise_ff_cold | at most 600 | uV |  |  |  | 517.79 |  | schematic, both biquads extracted |
-| peak_gain_sigma_ff_cold | at most 0.5 | dB |  |  |  | 0.38216 (sigma of 30 samples) |  | schematic, both biquads extracted |
-| peak_gain_sigma_ss_hot | at most 0.5 | dB |  |  | 0.17526 (sigma of 30 samples) |  |  | schematic, both biquads extracted |
-| overload_recovery | at most 1000 | us | 129.96 | 368.23 | 130.77 | 424.5 | 125.83 | schematic, both biquads extracted |
+| startup | at most 1000 | us | 638.73 | 739.05 | 697.51 | 645.72 | 561.09 | schematic, both biquads extracted |
+| model_bandwidth | at most 5 | % | 0.1014 | 0.05371 | 0.2161 | 0.4493 | 0.3385 | model |
+| dynamic_range | at least 60 (stretch) | dB | 57.65 | 56.18 | 60.47 | 52.61 | 58.2 | model |
+| im3 | at most -50 (stretch) | dBc | -22.11 | -16.78 | -27.6 | -16.43 | -25.95 | model |
+| inverter_noise_ff_cold | at most 600 | uV |  |  |  | 517.85 |  | schematic, both biquads extracted |
+| peak_gain_sigma_ff_cold | at most 0.5 | dB |  |  |  | 0.38071 (sigma of 30 samples) |  | schematic, both biquads extracted |
+| peak_gain_sigma_ss_hot | at most 0.5 | dB |  |  | 0.1752 (sigma of 30 samples) |  |  | schematic, both biquads extracted |
+| overload_recovery | at most 1000 | us | 130.05 | 370.34 | 130.77 | 431 | 125.85 | schematic, both biquads extracted |
 | stagger_ratio | 1.04965 to 1.05175 |  | 1.0511 |  |  |  |  | schematic, both biquads extracted |
-| gain_at_level | -1.5 to 1.5 | dB | 0.89306 | 1.9485 | 0.0057328 | 2.5823 | 0.33426 | schematic, both biquads extracted |
-| idle_level | -50 to 50 | mV | 10.88 | 9.41 | 8.746 | 11.83 | 14.164 | schematic, both biquads extracted |
-| supply_rejection | at most -20 | dB |  |  |  |  |  | schematic, both biquads extracted |
-| startup_vds_overshoot | at most 100 | mV | 21.562 | 35.657 | 95.002 | 40.1 | 16.093 | schematic, both biquads extracted |
-| startup_well_forward | at most 0.3 | V | 0.10801 | 0.13144 | 0.076908 | 0.16166 | 0.092967 | schematic, both biquads extracted |
-| model_noise | at most 600 (stretch) | uV | 600.2 | 558.2 | 501.6 | 742.6 | 658.7 | model |
-| model_out_1pct_thd | at least 300 (stretch) | mV | 459.1 | 360.7 | 530.4 | 318.5 | 537.1 | model |
-| edge_spurs | at most -40 | dBc | -5.9286 | -92.5 | -92.769 | -92.269 | -64.841 | schematic, both biquads extracted |
-| edge_gain_at_level | -1.5 to 1.5 | dB | 2.5593 | 2.0627 | 0.74592 | 1.7464 | -2.851 | schematic, both biquads extracted |
+| gain_at_level | -1.5 to 1.5 | dB | 0.89091 | 1.9448 | 0.0035834 | 2.5721 | 0.33224 | schematic, both biquads extracted |
+| idle_level | -50 to 50 | mV | 10.88 | 9.41 | 8.746 | 11.83 | 14.165 | schematic, both biquads extracted |
+| supply_rejection | at most -20 | dB | -29.616 (3.0 V), -29.234 (3.6 V) | -31.188 (3.0 V), -31.596 (3.6 V) | -29.802 (3.0 V), -28.917 (3.6 V) | -28.102 (3.0 V), -28.36 (3.6 V) | -27.244 (3.0 V), -26.861 (3.6 V) | schematic, both biquads extracted |
+| startup_vds_overshoot | at most 100 | mV | 19.588 | 33.66 | 15.979 | 38.416 | 16.093 | schematic, both biquads extracted |
+| startup_well_forward | at most 0.3 | V | 0.10801 | 0.13142 | 0.076908 | 0.16164 | 0.092975 | schematic, both biquads extracted |
+| model_noise | at most 600 (stretch) | uV | 601.6 | 559.3 | 502.4 | 745.6 | 661 | model |
+| model_out_1pct_thd | at least 300 (stretch) | mV | 459.2 | 360.3 | 530.2 | 318.4 | 537.1 | model |
+| edge_spurs | at most -40 | dBc | -5.9178 | -92.485 | -92.769 | -92.25 | -64.494 | schematic, both biquads extracted |
+| edge_gain_at_level | -1.5 to 1.5 | dB | 2.5795 | 2.0701 | 0.74878 | 1.7642 | -2.8403 | schematic, both biquads extracted |
 
 Biquad A alone, from `signoff run signoff/bqa.toml` (build/signoff/bqa). Verdict of that run: PASS.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | from |
 |---|---|---|---|---|---|---|---|---|
-| bqa_q | 18.2 to 22.2 |  | 20.032 |  | 18.974 | 21.274 |  | extracted |
+| bqa_q | 18.2 to 22.2 |  | 20.029 |  | 18.974 | 21.258 |  | extracted |
 
 Biquad B alone, from `signoff run signoff/bqb.toml` (build/signoff/bqb). Verdict of that run: PASS.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | from |
 |---|---|---|---|---|---|---|---|---|
-| bqb_q | 18.2 to 22.2 |  | 20.134 |  | 19.013 | 21.469 |  | extracted |
+| bqb_q | 18.2 to 22.2 |  | 20.132 |  | 19.014 | 21.455 |  | extracted |
 
 Dynamic range, the 1% THD level over the integrated noise, from the rows out_1pct_thd and noise of the same run (schematic, both biquads extracted), and the model's stretch row dynamic_range beside it.
 
 | dynamic range (dB) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | transistors | 60.3 | 59.1 | 57.6 | 56.2 | 60.6 |
-| model | 57.7 | 56.2 | 60.5 | 52.6 | 58.2 |
+| model | 57.6 | 56.2 | 60.5 | 52.6 | 58.2 |
 <!-- rows: end -->
 
 ![tuned response at the five corners](doc/response.png)
 
-The stretch rows dynamic_range and im3 are missed (in-band intermodulation of two tones; see the datasheet's
-Dynamic range and linearity). They are printed and gate nothing. Row gain_at_level, the 100 kHz gain with
-300 mV rms at the output, misses at ff_cold and ss_cold, where the gain rises with level (+2.33 and
-+1.87 dB in the table). Three attempts to mend it are in `doc/failures.md`. Everything open is in
-`signoff/pending`, which CI prints.
+The dynamic range from the transistor rows of one run is 56.2 (ff_cold) to 60.6 dB (ff_hot). The model's
+stretch row dynamic_range reads lower at four corners (52.6 dB at ff_cold) and higher at ss_hot, because the
+model's noise is 20 to 44 % above the transistors' (it takes each block's noise factor at 100 kHz as white)
+and its 1% THD level at ss_hot has no PMOS-cascode headroom limit; the stretch rows model_noise and
+model_out_1pct_thd stand beside noise and out_1pct_thd for that comparison. The stretch rows dynamic_range
+and im3 are missed (in-band intermodulation of two tones; see the datasheet's Dynamic range and linearity).
+Stretch rows are printed and gate nothing.
+
+Three rows miss and stand in `signoff/pending`, which CI prints. Row gain_at_level, the 100 kHz gain with
+300 mV rms at the output, misses at ff_cold and ss_cold, where the gain rises with level (+2.57 and +1.94 dB),
+after three attempts recorded in `doc/failures.md`. Rows edge_spurs and edge_gain_at_level run tones at 96.5
+and 103.5 kHz at the centre's 1% drive: at tt biquad B self-modulates at 96.5 kHz (a line 9 kHz away at
+-5.9 dBc), and the band edges' gain moves up to 2.8 dB from its small-signal value, because the damping
+falls with amplitude. The second generation, livq_fd, is meant to cure these, as its even order is common
+mode.
 
 ## Use
 
@@ -139,8 +153,8 @@ line that `signoff run` prints is its verdict: only SIGNOFF PASS is signed off. 
 that failed stands in `signoff/pending` with its reason. `signoff run signoff/bqa.toml` and `signoff run
 signoff/bqb.toml` end in SIGNOFF PASS (DRC, LVS, extraction and the drawn biquad's Q, the first also the
 planted layout fault). `signoff run signoff/livq.toml` checks every row at every corner, the model's
-agreement and both planted circuit faults. It ends in SIGNOFF OPEN while row gain_at_level misses at ff_cold
-and ss_cold and stands in `signoff/pending`, so `make check` runs it without the release bars.
+agreement and both planted circuit faults. It ends in SIGNOFF OPEN while rows gain_at_level, edge_spurs and
+edge_gain_at_level miss and stand in `signoff/pending`, so `make check` runs it without the release bars.
 
 ## Pins
 
@@ -149,7 +163,7 @@ and ss_cold and stands in `signoff/pending`, so `make check` runs it without the
 | in | signal input, AC-coupled inside (any DC level from 0 V to vdd); the benches drive it from 1 kOhm |
 | out | output, source follower, idles about 0.72 V below the biquads' level Vg0; drives 2 pF |
 | vtune | tuning voltage, 0.10 to 0.60 V, high impedance (a 1.5 MOhm, 20 pF filter inside); the centre rises with it; nominal 0.315 V (typical's tuned value) |
-| iref | reference current input: 5 uA into the pin |
+| iref | reference current input: 5 uA into the pin, following the supply by at most 1.67 uA/V |
 | vdd, vss | 3.0 to 3.6 V supply, ground |
 
 ## Layout of the repository

@@ -10,9 +10,9 @@ on-chip or off-chip tuning loop can hold it at 100 kHz over process, supply and 
 
 - Fourth-order Butterworth bandpass, two stagger-tuned biquads (pole Q 20.2 each, f_B/f_A 1.051)
 - Centre tunable from below 90 kHz to above 112 kHz at every corner, by a 0.10 to 0.60 V control
-- Peak gain 0 dB, held by capacitor ratios over the MIM corner (-0.46 to +0.41 dB at the five corners)
-- Output noise 418 to 532 uV rms (1 kHz to 1 MHz), 1% THD at 314 to 558 mV rms
-- Supply ripple at the centre reaches the output 21 to 44 dB down
+- Peak gain 0 dB, held by capacitor ratios over the MIM corner (-0.43 to +0.42 dB at the five corners)
+- Output noise 414 to 523 uV rms (1 kHz to 1 MHz), 1% THD at 317 to 558 mV rms, dynamic range 56.2 to 60.6 dB
+- Supply ripple from 96.5 to 103.5 kHz reaches the output at least 26.8 dB down, at 3.0 and 3.6 V
 - 237 uA from 3.3 V, reference current included
 - Both biquads drawn and extracted (each 445 um x 311 um)
 
@@ -72,56 +72,56 @@ From `signoff run signoff/livq.toml` (build/signoff/livq). An empty cell is a co
 |---|---|---|---|---|---|---|---|---|
 | tune_low | at most 90 | kHz | 32.937 | 44.104 | 21.044 | 58.235 | 27.976 | schematic, both biquads extracted |
 | tune_high | at least 112 | kHz | 184.9 | 249.46 | 117.08 | 329.58 | 155.25 | schematic, both biquads extracted |
-| untuned_centre | none (stretch) | kHz | 99.742 | 134.42 | 63.306 | 177.45 | 83.958 | schematic, both biquads extracted |
-| vtune_at_100k | none (stretch) | V | 0.31495 | 0.23153 | 0.50734 | 0.1742 | 0.37722 | schematic, both biquads extracted |
-| centre | 99.5 to 100.5 | kHz | 100.03 | 100 | 99.995 | 100.03 | 100.07 | schematic, both biquads extracted |
-| bandwidth | 6 to 8 | kHz | 7.0188 | 7.0444 | 7.0435 | 6.9877 | 6.9899 | schematic, both biquads extracted |
-| peak_gain | -1.5 to 1.5 | dB | -0.015332 | 0.29406 | -0.43081 | 0.42117 | -0.23228 | schematic, both biquads extracted |
-| atten_50k | at least 40 | dB | 53.179 | 53.383 | 52.643 | 53.75 | 53.094 | schematic, both biquads extracted |
-| atten_200k | at least 40 | dB | 53.085 | 53.333 | 52.537 | 53.691 | 52.955 | schematic, both biquads extracted |
-| noise | at most 600 | uV | 462.52 | 413.97 | 417.37 | 517.79 | 523.1 | schematic, both biquads extracted |
-| out_1pct_thd | at least 300 | mV | 477.23 | 374.75 | 317.26 | 333.81 | 557.84 | schematic, both biquads extracted |
-| supply_current | at most 280 | uA | 236.83 |  |  |  |  | schematic, both biquads extracted |
-| peak_gain_sigma | at most 0.5 | dB | 0.22886 (sigma of 30 samples) |  |  |  |  | schematic, both biquads extracted |
-| function_tt | -1.5 to 1.5 | dB | 0.031882 |  |  |  |  | schematic, both biquads extracted |
+| untuned_centre | none (stretch) | kHz | 99.742 | 134.42 | 63.307 | 177.45 | 83.958 | schematic, both biquads extracted |
+| vtune_at_100k | none (stretch) | V | 0.31495 | 0.23153 | 0.50733 | 0.1742 | 0.37722 | schematic, both biquads extracted |
+| centre | 99.5 to 100.5 | kHz | 100.03 | 100 | 99.994 | 100.03 | 100.07 | schematic, both biquads extracted |
+| bandwidth | 6 to 8 | kHz | 7.0147 | 7.0404 | 7.0426 | 6.975 | 6.9831 | schematic, both biquads extracted |
+| peak_gain | -1.5 to 1.5 | dB | -0.011135 | 0.29862 | -0.42989 | 0.43395 | -0.22626 | schematic, both biquads extracted |
+| atten_50k | at least 40 | dB | 53.184 | 53.39 | 52.647 | 53.761 | 53.099 | schematic, both biquads extracted |
+| atten_200k | at least 40 | dB | 53.088 | 53.336 | 52.537 | 53.699 | 52.957 | schematic, both biquads extracted |
+| noise | at most 600 | uV | 462.59 | 414.12 | 417.41 | 517.85 | 523.16 | schematic, both biquads extracted |
+| out_1pct_thd | at least 300 | mV | 477.19 | 374.72 | 317.3 | 333.56 | 557.99 | schematic, both biquads extracted |
+| supply_current | at most 280 | uA | 236.82 |  |  |  |  | schematic, both biquads extracted |
+| peak_gain_sigma | at most 0.5 | dB | 0.22837 (sigma of 30 samples) |  |  |  |  | schematic, both biquads extracted |
+| function_tt | -1.5 to 1.5 | dB | 0.0328 |  |  |  |  | schematic, both biquads extracted |
 | loop_stability | at least 45 | deg | 53.227 | 57.52 | 54.703 | 52.273 | 49.793 | schematic, both biquads extracted |
-| startup | at most 1000 | us | 575.54 | 632.03 | 539.94 | 616.81 | 507 | schematic, both biquads extracted |
-| model_bandwidth | at most 5 | % | 0.1572 | 0.003211 | 0.2077 | 0.614 | 0.4275 | model |
-| dynamic_range | at least 60 (stretch) | dB | 57.67 | 56.21 | 60.48 | 52.65 | 58.23 | model |
-| im3 | at most -50 (stretch) | dBc | -22.17 | -16.82 | -27.64 | -16.39 | -26.03 | model |
-| inverter_noise_ff_cold | at most 600 | uV |  |  |  | 517.79 |  | schematic, both biquads extracted |
-| peak_gain_sigma_ff_cold | at most 0.5 | dB |  |  |  | 0.38216 (sigma of 30 samples) |  | schematic, both biquads extracted |
-| peak_gain_sigma_ss_hot | at most 0.5 | dB |  |  | 0.17526 (sigma of 30 samples) |  |  | schematic, both biquads extracted |
-| overload_recovery | at most 1000 | us | 129.96 | 368.23 | 130.77 | 424.5 | 125.83 | schematic, both biquads extracted |
+| startup | at most 1000 | us | 638.73 | 739.05 | 697.51 | 645.72 | 561.09 | schematic, both biquads extracted |
+| model_bandwidth | at most 5 | % | 0.1014 | 0.05371 | 0.2161 | 0.4493 | 0.3385 | model |
+| dynamic_range | at least 60 (stretch) | dB | 57.65 | 56.18 | 60.47 | 52.61 | 58.2 | model |
+| im3 | at most -50 (stretch) | dBc | -22.11 | -16.78 | -27.6 | -16.43 | -25.95 | model |
+| inverter_noise_ff_cold | at most 600 | uV |  |  |  | 517.85 |  | schematic, both biquads extracted |
+| peak_gain_sigma_ff_cold | at most 0.5 | dB |  |  |  | 0.38071 (sigma of 30 samples) |  | schematic, both biquads extracted |
+| peak_gain_sigma_ss_hot | at most 0.5 | dB |  |  | 0.1752 (sigma of 30 samples) |  |  | schematic, both biquads extracted |
+| overload_recovery | at most 1000 | us | 130.05 | 370.34 | 130.77 | 431 | 125.85 | schematic, both biquads extracted |
 | stagger_ratio | 1.04965 to 1.05175 |  | 1.0511 |  |  |  |  | schematic, both biquads extracted |
-| gain_at_level | -1.5 to 1.5 | dB | 0.89306 | 1.9485 | 0.0057328 | 2.5823 | 0.33426 | schematic, both biquads extracted |
-| idle_level | -50 to 50 | mV | 10.88 | 9.41 | 8.746 | 11.83 | 14.164 | schematic, both biquads extracted |
-| supply_rejection | at most -20 | dB |  |  |  |  |  | schematic, both biquads extracted |
-| startup_vds_overshoot | at most 100 | mV | 21.562 | 35.657 | 95.002 | 40.1 | 16.093 | schematic, both biquads extracted |
-| startup_well_forward | at most 0.3 | V | 0.10801 | 0.13144 | 0.076908 | 0.16166 | 0.092967 | schematic, both biquads extracted |
-| model_noise | at most 600 (stretch) | uV | 600.2 | 558.2 | 501.6 | 742.6 | 658.7 | model |
-| model_out_1pct_thd | at least 300 (stretch) | mV | 459.1 | 360.7 | 530.4 | 318.5 | 537.1 | model |
-| edge_spurs | at most -40 | dBc | -5.9286 | -92.5 | -92.769 | -92.269 | -64.841 | schematic, both biquads extracted |
-| edge_gain_at_level | -1.5 to 1.5 | dB | 2.5593 | 2.0627 | 0.74592 | 1.7464 | -2.851 | schematic, both biquads extracted |
+| gain_at_level | -1.5 to 1.5 | dB | 0.89091 | 1.9448 | 0.0035834 | 2.5721 | 0.33224 | schematic, both biquads extracted |
+| idle_level | -50 to 50 | mV | 10.88 | 9.41 | 8.746 | 11.83 | 14.165 | schematic, both biquads extracted |
+| supply_rejection | at most -20 | dB | -29.616 (3.0 V), -29.234 (3.6 V) | -31.188 (3.0 V), -31.596 (3.6 V) | -29.802 (3.0 V), -28.917 (3.6 V) | -28.102 (3.0 V), -28.36 (3.6 V) | -27.244 (3.0 V), -26.861 (3.6 V) | schematic, both biquads extracted |
+| startup_vds_overshoot | at most 100 | mV | 19.588 | 33.66 | 15.979 | 38.416 | 16.093 | schematic, both biquads extracted |
+| startup_well_forward | at most 0.3 | V | 0.10801 | 0.13142 | 0.076908 | 0.16164 | 0.092975 | schematic, both biquads extracted |
+| model_noise | at most 600 (stretch) | uV | 601.6 | 559.3 | 502.4 | 745.6 | 661 | model |
+| model_out_1pct_thd | at least 300 (stretch) | mV | 459.2 | 360.3 | 530.2 | 318.4 | 537.1 | model |
+| edge_spurs | at most -40 | dBc | -5.9178 | -92.485 | -92.769 | -92.25 | -64.494 | schematic, both biquads extracted |
+| edge_gain_at_level | -1.5 to 1.5 | dB | 2.5795 | 2.0701 | 0.74878 | 1.7642 | -2.8403 | schematic, both biquads extracted |
 
 Biquad A alone, from `signoff run signoff/bqa.toml` (build/signoff/bqa). Verdict of that run: PASS.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | from |
 |---|---|---|---|---|---|---|---|---|
-| bqa_q | 18.2 to 22.2 |  | 20.032 |  | 18.974 | 21.274 |  | extracted |
+| bqa_q | 18.2 to 22.2 |  | 20.029 |  | 18.974 | 21.258 |  | extracted |
 
 Biquad B alone, from `signoff run signoff/bqb.toml` (build/signoff/bqb). Verdict of that run: PASS.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | from |
 |---|---|---|---|---|---|---|---|---|
-| bqb_q | 18.2 to 22.2 |  | 20.134 |  | 19.013 | 21.469 |  | extracted |
+| bqb_q | 18.2 to 22.2 |  | 20.132 |  | 19.014 | 21.455 |  | extracted |
 
 Dynamic range, the 1% THD level over the integrated noise, from the rows out_1pct_thd and noise of the same run (schematic, both biquads extracted), and the model's stretch row dynamic_range beside it.
 
 | dynamic range (dB) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | transistors | 60.3 | 59.1 | 57.6 | 56.2 | 60.6 |
-| model | 57.7 | 56.2 | 60.5 | 52.6 | 58.2 |
+| model | 57.6 | 56.2 | 60.5 | 52.6 | 58.2 |
 <!-- rows: end -->
 
 ![tuned response at the five corners](response.png)
@@ -130,12 +130,18 @@ Dynamic range, the 1% THD level over the integrated noise, from the rows out_1pc
 
 ### Supply rejection and stability
 
-A ripple on vdd reaches the output 25.2 dB down at the tuned centre at tt, and 21.3 (ff_hot) to 44.1 dB
-(ss_cold) down over the corners (row supply_rejection, bench psrr, which also prints the largest gain from
-10 kHz to 1 MHz and the same from the vtune pin). A power-up lifts vds, xr or vg0 at most 28.5 mV above its
-final level (row startup_vds_overshoot, ff_cold, xr during the 1 ms ramp). The stab bench opens each regulating loop inside the sign-off netlist,
-with both biquads extracted and the replica's loop in the bias cell, at vtune 0.10 and 0.60 V. The least
-phase margin is 49.3 deg (ff_hot, int2 of biquad B).
+A ripple on vdd reaches the output at most -26.9 dB from 96.5 to 103.5 kHz (ff_hot, 3.6 V) and -31.6 dB at
+best (ss_cold), at both supply ends of every corner (row supply_rejection). The bench feeds iref from a
+source that follows vdd by 1.67 uA/V, the most a reference may have (see Application notes). It also prints
+each path's share, the change in the output when one bias line's filter capacitor is raised to 1 F, and the
+reference's share, its ripple alone. Each path stays below the row on its own: the PMOS sources' gate line
+vbp -23.5 dB (ff_hot), xr -26.9 dB, vba -27.0 dB, vnw -31.1 dB, vbpc -33.4 dB and the reference -48.1 dB
+(`signoff sim signoff/livq.toml psrr`, both biquads extracted). The bench also prints the largest gain from
+10 kHz to 1 MHz and the same from the vtune pin.
+
+The stab bench opens each regulating loop inside the sign-off netlist, with both biquads extracted and the
+replica's loop in the bias cell, at vtune 0.10 and 0.60 V. The least phase margin is 49.8 deg (ff_hot, int2
+of biquad B).
 
 ### Dynamic range and linearity
 
@@ -165,29 +171,44 @@ make 39% and 13% of the output's, and B's own make 75% and 88%. Within each biqu
 inverter output and at the output agree within 0.4 dB.
 
 The gain rises with level. Row gain_at_level takes the 100 kHz gain with 300 mV rms at the output, the
-out_1pct_thd row's level. It reads +0.79 dB at tt, +1.87 dB at ss_cold, -0.05 dB at ss_hot, +2.33 dB at
-ff_cold and +0.21 dB at ff_hot (`signoff sim signoff/livq.toml gain_at_level`, both biquads extracted),
-against the peak_gain row's +0.30 and +0.41 dB at ss_cold and ff_cold for small signals. The cold corners
-miss the row's 1.5 dB, and `doc/failures.md` records three attempts to mend it. At the 1% THD level the thd
-bench also prints the THD at each biquad's inverter output and output; see the table above.
+out_1pct_thd row's level, after a 1 ms settle. It reads +0.89 dB at tt, +1.94 dB at ss_cold, 0.00 dB at ss_hot,
++2.57 dB at ff_cold and +0.33 dB at ff_hot, against the peak_gain row's +0.29 and +0.42 dB at ss_cold and
+ff_cold for small signals. The cold corners miss the row's 1.5 dB, and `doc/failures.md` records three
+attempts to mend it. At the 1% THD level the thd bench also prints the THD at each biquad's inverter output
+and output.
+
+The band edges are worse. The thd bench drives 96.5 and 103.5 kHz at the centre's 1% drive and reads a 1 ms
+record after a 500 us settle. At tt, biquad B self-modulates at 96.5 kHz: the output carries a line 9 kHz
+away at -5.9 dBc (row edge_spurs, at most -40 dBc; -64.5 dBc at ff_hot and below -92 dBc at the other
+corners). The edges' gain departs from its small-signal value by +2.58 dB at tt, +2.07 dB at ss_cold and
++1.76 dB at ff_cold (96.5 kHz) and -2.84 dB at ff_hot (103.5 kHz) (row edge_gain_at_level, 1.5 dB; +0.75 dB
+at ss_hot). The damping falls with amplitude, through the inverters' second harmonic and Cq's MOS part.
 
 ### Model against transistors
 
 The real-number model (`model/`, SystemVerilog, Icarus and Verilator) takes each block's G against vtune,
 output conductance, excess phase, noise factor and DC curves from the block benches at the same corner, and
 its capacitors from the cells (the biquads from their extractions). Its -3 dB bandwidth matches the transistors
-within 1.8% at every corner (row model_bandwidth). Its integrated noise reads 10 to 20% above the .noise of
-the transistors, as it takes each block's noise factor at 100 kHz as white and leaves out the bias lines. Its
-1% THD level lies within 2.5% of the transistors' at four corners and 14.6% above it at ss_hot, where the
-transistors' THD sits on a second-harmonic plateau near 1% (`doc/crossings.md`). The differences per corner
-are in `doc/records/model_agreement.md`. On the same 1 ms two-tone run at tt the model is 120 times faster
-than ngspice on the transistors in Icarus and 2260 times faster in Verilator (`doc/records/model_speed.md`).
+within 0.5% at every corner (row model_bandwidth). Its integrated noise reads 20 to 44% above the .noise of
+the transistors (stretch row model_noise against row noise), as it takes each block's noise factor at 100 kHz
+as white. Its 1% THD level lies within 5% of the transistors' at four corners and 67% above it at ss_hot
+(stretch row model_out_1pct_thd against row out_1pct_thd), where the transistors' PMOS cascodes leave
+saturation on positive peaks, a limit the model leaves out. The figures per corner are in
+`doc/records/model_agreement.md`.
+
+The dynamic range of the filter is therefore quoted from the transistor rows: 60.3 dB at tt, 59.1 dB at
+ss_cold, 57.6 dB at ss_hot, 56.2 dB at ff_cold and 60.6 dB at ff_hot (the table above, from one run). The
+model's stretch row dynamic_range reads 2.4 to 3.6 dB lower at four corners and 2.9 dB higher at ss_hot, for
+the two reasons above. Verilator runs the model's figures and Icarus repeats them on a 10 ms noise record,
+which both simulators must agree on within 0.1 dB. On the same 1 ms two-tone run at tt the model is 120
+times faster than ngspice on the transistors in Icarus and 2260 times faster in Verilator
+(`doc/records/model_speed.md`).
 
 ### Supply current and area
 
 The supply current is 236.8 uA at 3.3 V and 27 C, idle and tuned, with the 5 uA reference (row
-supply_current). Each biquad is 445 um x 311 um (below), and the bias cell and follower add little, so an
-estimate for the whole filter is 0.3 mm2 (not drawn).
+supply_current). Each biquad is 445 um x 311 um (below). The bias cell is not drawn; its filter capacitors
+take 0.13 mm2 of MIM and 7200 um2 of gate oxide, so an estimate for the whole filter is 0.45 mm2.
 
 ### Mismatch
 
@@ -212,14 +233,14 @@ second biquad's layout, and were not run again on this circuit.
 
 ### Start-up and overload
 
-After the supply ramps (10 us or 1 ms), the output settles within 10 mV of its final level in 520 to 668 us
+After the supply ramps (10 us or 1 ms), the output settles within 10 mV of its final level in 561 to 739 us
 and the filter then works (row startup). No PMOS source or drain is forward-biased into its well by more than
-0.148 V during either ramp (row startup_well_forward, ss_cold), and vds, xr and vg0 rise at most 28.5 mV above
-their final levels. These figures are from `signoff sim signoff/livq.toml startup --samples 0` at each corner,
-with both biquads extracted and the rest of the filter from its schematic. A switch ties the amplifiers' well
+0.162 V during either ramp (row startup_well_forward, ff_cold), and vds, xr and vg0 rise at most 38.4 mV above
+their final levels (row startup_vds_overshoot, xr during the 1 ms ramp at ff_cold). These figures are from
+the table above, with both biquads extracted and the rest of the filter from its schematic. A switch ties the amplifiers' well
 to vdd for about 1.5 ms after power-up, so the supply rejection above holds from then on. After a 1.5 V peak
-overload at 100 and then 200 kHz, the filter recovers in 130 us at tt and 442 us at ff_cold (row
-overload_recovery, `signoff sim signoff/livq.toml overload --samples 0`, same circuit). A 1 uA bleed in
+overload at 100 and then 200 kHz, the filter recovers in 130 us at tt and 431 us at ff_cold (row
+overload_recovery). A 1 uA bleed in
 every transconductor keeps its cascode conducting when an overload cuts the triode device off.
 
 ![biquads A (left) and B (right), drawn by layout/biquad.py](layout.png)
@@ -235,8 +256,10 @@ noise reaches every transconductor through g_ds1, so feed it from a quiet source
 the corners need 0.17 to 0.51 V (the tune bench). `doc/records/f0_vtune.md` gives the centre against vtune at
 the five corners; the centre is close to proportional to vtune, about 31 kHz per 0.1 V at tt.
 
-**Reference current.** iref takes 5 uA into a diode-connected NMOS. Every bench feeds it 5 uA from vdd;
-other values were not simulated.
+**Reference current.** iref takes 5 uA into a diode-connected NMOS. The reference may follow the supply by
+at most 1.67 uA/V: the psrr bench feeds iref from such a source, and the startup bench from 5 uA x
+vdd(t)/vdd. Inside, iref is filtered by 1.5 MOhm and 20 pF before it reaches the current copies. Other
+currents were not simulated.
 
 **Load.** Every bench loads the output with 2 pF; other loads were not simulated.
 
@@ -244,11 +267,17 @@ other values were not simulated.
 
 - With mismatch, one sample of ten at ss_hot and one at ff_cold reach 1% THD at 295 mV rms, below the
   300 mV of row out_1pct_thd; see Mismatch.
-- The gain at 300 mV rms out is +2.33 dB at ff_cold and +1.87 dB at ss_cold (row gain_at_level, at most
+- The gain at 300 mV rms out is +2.57 dB at ff_cold and +1.94 dB at ss_cold (row gain_at_level, at most
   1.5 dB), because the gain rises with level; see Dynamic range and linearity.
-- IM3 at 150 mV rms per tone is -16.5 to -27.5 dBc (stretch row im3, at most -50 dBc), and the dynamic range
-  is 52.4 to 60.1 dB (stretch row dynamic_range, at least 60 dB); see Dynamic range and linearity.
-- The model's noise reads 10 to 20% above the transistors' .noise: it takes each block's noise factor at
-  100 kHz as white and leaves out the bias lines' noise.
+- At the band edges and the centre's 1% drive, a 96.5 kHz tone self-modulates at tt (a line at -5.9 dBc, row
+  edge_spurs) and the edges' gain moves by up to 2.84 dB from its small-signal value (row
+  edge_gain_at_level). No drive below the centre's 1% drive was searched for at the edges.
+- IM3 at 150 mV rms per tone is -16.4 to -27.6 dBc (stretch row im3, at most -50 dBc, model). The dynamic
+  range is 56.2 to 60.6 dB from the transistor rows and 52.6 to 60.5 dB from the model (stretch row
+  dynamic_range, at least 60 dB); see Model against transistors.
+- The model's noise reads 20 to 44% above the transistors' .noise: it takes each block's noise factor at
+  100 kHz as white.
+- For about 1.5 ms after power-up a switch ties the amplifiers' well to vdd, and supply ripple then reaches
+  the output less attenuated (not simulated as a figure).
 - The stagger ratio is held at tt only (row stagger_ratio); the crossing ff_hot_hirc reads 1.05177, 0.002%
   above that bound.

@@ -383,8 +383,11 @@ distortion at ff_cold is an open point of the thd row.
 - Attempt 2, the vba and vbpc capacitors 40 pF each: the total rose to -19.9 dB at ff_cold, as their shares no
   longer cancelled vbp's.
 - Fix: the bias lines run in the biquads in two groups, the vss-held ones (vds, vbl, vnw) below vdd and the
-  vdd-following ones (vbp, vbpc, vba) above it, over a met2 plate on vdd. vbp 80 pF with 0.93 MOhm, vba and
-  vbpc 20 pF with 1.5 MOhm, vbs 1.5 MOhm with 20 pF of NMOS gate oxide, vnw 4.5 MOhm.
+  vdd-following ones (vbp, vbpc, vba) above it, over a met2 plate on vdd. vbp 80 pF with 0.93 MOhm, vba 20 pF
+  with 1.5 MOhm, vbpc 20 pF with 93 kOhm, vbs 1.5 MOhm with 20 pF of NMOS gate oxide, vnw 4.5 MOhm.
+- A first fix had vbpc on 1.5 MOhm too: at ss_hot the replica's cascode stayed off after the start pulse, gr
+  wound up and xr rose 95 mV above its final level (row startup_vds_overshoot, 100 mV). With 93 kOhm xr rises
+  at most 38 mV (ff_cold, 1 ms ramp).
 
 ## The well lagged the supply at power-up
 - Seen: a 10 us ramp forward-biased the pair tails 0.53 to 0.56 V into vnw (design review R13).
