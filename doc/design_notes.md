@@ -34,9 +34,22 @@ the output over g_buf.
 MD's current enters the replica's drain xr. MNK takes the same current back at the PMOS diode, so vbp still
 stands for T1's current plus one bleed.
 
+## Supply rejection (ip/livq_bias.sp, layout/biquad.py)
+
+A PMOS source turns any ripple between its gate line vbp and vdd into a current that each resonator lifts by
+Q: from vbp to the output the gain is +42 dB at tt and +45 dB at ff_cold (the psrr bench's shares). vbp must
+therefore follow vdd to about -65 dB at 100 kHz. What pulls it off vdd is its load to nets held to vss, so
+vbp's filter capacitor is 80 pF to vdd, with 0.93 MOhm to keep the 74 us filter of the replica's noise, and
+the drawn biquads run vbp, vbpc and vba beside vdd and over a met2 plate on vdd, away from vnw, vds and vbl.
+vba (20 pF, 1.5 MOhm) and vbpc (20 pF, 93 kOhm) follow vdd the same way. vbpc keeps the short resistor, as a
+slow vbpc holds the replica's cascode off after the start pulse below. vbs filters the reference current
+(1.5 MOhm, 20 pF of NMOS gate oxide), so a reference that follows the supply by 1.67 uA/V moves no current
+copy. The well vnw (4.5 MOhm, 20 pF) stays below -40 dB of the ripple, as the pairs' gates on xr see it
+through their gate-to-body capacitance. The psrr bench prints each of these paths' shares.
+
 ## Power-up (ip/livq_bias.sp)
 
-The amplifiers' well vnw follows vdd through 1.5 MOhm and 20 pF, a 30 us line, while the pair tails follow
+The amplifiers' well vnw follows vdd through 4.5 MOhm and 20 pF, a 90 us line, while the pair tails follow
 vdd within a few hundred mV. A 10 us ramp alone forward-biases their p+ sources into the well by 0.56 V
 (design review R13). XMWS, a 100 um wide PMOS switch, ties vnw to vdd while its gate ns is low. Five long PMOS
 devices in series, a copy of the tail bias, charge ns at about 2 mV/us, slower than a 1 ms ramp, so the switch
