@@ -44,7 +44,7 @@ XMN1B nba vbs vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.
 XMN1C nba vbs vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPA nba nba vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * vba filter: 1.5 MOhm, 20 pF, so the tails' gates follow vdd at the ripple
-* The tails' gates load vba with about 0.26 pF of vnw, vds and vss in the drawn biquads.
+* Inside the drawn amplifiers the tails' gate lines also face vnw, vds and vss, which XCA outweighs.
 XRA nba vba vdd sky130_fd_pr__res_high_po W=0.35 L=1615
 XCA vba vdd sky130_fd_pr__cap_mim_m3_1 W=100 L=100
 
@@ -86,8 +86,8 @@ XMGC gr nst vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58
 
 * vbp filter: 0.93 MOhm, 80 pF, as its noise enters all twelve PMOS sources
 * vbp must follow vdd within about -65 dB at 100 kHz, because a PMOS source turns vbp - vdd into a current
-* that each resonator lifts by Q. The line's capacitance to quiet nets (vss, vnw, about 50 fF in the drawn
-* biquads) against XCP sets that, so XCP is large and R keeps the 74 us filter of the noise.
+* that each resonator lifts by Q. The line's capacitance to nets held to vss against XCP sets that, so XCP is
+* large and R keeps the 74 us filter of the noise.
 * Draw XRA, XRC and XRP over an n-well on vdd and run their lines over vdd metal, so that each line
 * follows vdd and the PMOS sources carry no ripple current.
 XRP nbp vbp vdd sky130_fd_pr__res_high_po W=0.35 L=1000
