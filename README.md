@@ -112,21 +112,21 @@ Dynamic range, the 1% THD level over the integrated noise, from the rows out_1pc
 
 ![tuned response at the five corners](doc/response.png)
 
-The dynamic range from the transistor rows of one run is 56.2 (ff_cold) to 60.6 dB (ff_hot). The model's
-stretch row dynamic_range reads lower at four corners (52.6 dB at ff_cold) and higher at ss_hot, because the
-model's noise is 20 to 44 % above the transistors' (it takes each block's noise factor at 100 kHz as white)
-and its 1% THD level at ss_hot has no PMOS-cascode headroom limit; the stretch rows model_noise and
-model_out_1pct_thd stand beside noise and out_1pct_thd for that comparison. The stretch rows dynamic_range
-and im3 are missed (in-band intermodulation of two tones; see the datasheet's Dynamic range and linearity).
-Stretch rows are printed and gate nothing.
+The dynamic range from the transistor rows of one run is 56.2 (ff_cold) to 60.6 dB (ff_hot) for a 100 kHz
+tone. The model's stretch row dynamic_range reads lower at four corners (52.6 dB at ff_cold) and higher at
+ss_hot, because the model's noise is 20 to 44 % above the transistors' (it takes each block's noise factor at
+100 kHz as white) and its 1% THD level at ss_hot has no PMOS-cascode headroom limit; the stretch rows
+model_noise and model_out_1pct_thd stand beside noise and out_1pct_thd for that comparison. The stretch rows
+dynamic_range and im3 are missed (in-band intermodulation of two tones; see the datasheet's Dynamic range and
+linearity). Stretch rows are printed and gate nothing.
 
 Three rows miss and stand in `signoff/pending`, which CI prints. Row gain_at_level, the 100 kHz gain with
 300 mV rms at the output, misses at ff_cold and ss_cold, where the gain rises with level (+2.57 and +1.94 dB),
 after three attempts recorded in `doc/failures.md`. Rows edge_spurs and edge_gain_at_level run tones at 96.5
-and 103.5 kHz at the centre's 1% drive: at tt biquad B self-modulates at 96.5 kHz (a line 9 kHz away at
--5.9 dBc), and the band edges' gain moves up to 2.8 dB from its small-signal value, because the damping
-falls with amplitude. The second generation, livq_fd, is meant to cure these, as its even order is common
-mode.
+and 103.5 kHz at the centre's 1% drive: at tt biquad B self-modulates at 96.5 kHz (also below that drive),
+with a line 9 kHz away at -5.9 dBc, and the band edges' gain moves up to 2.8 dB from its small-signal value,
+because the damping falls with amplitude. The second generation, livq_fd, is meant to cure these, as its
+even order is common mode.
 
 ## Use
 

@@ -11,7 +11,8 @@ on-chip or off-chip tuning loop can hold it at 100 kHz over process, supply and 
 - Fourth-order Butterworth bandpass, two stagger-tuned biquads (pole Q 20.2 each, f_B/f_A 1.051)
 - Centre tunable from below 90 kHz to above 112 kHz at every corner, by a 0.10 to 0.60 V control
 - Peak gain 0 dB, held by capacitor ratios over the MIM corner (-0.43 to +0.42 dB at the five corners)
-- Output noise 414 to 523 uV rms (1 kHz to 1 MHz), 1% THD at 317 to 558 mV rms, dynamic range 56.2 to 60.6 dB
+- Output noise 414 to 523 uV rms (1 kHz to 1 MHz), 1% THD at 317 to 558 mV rms and dynamic range 56.2 to
+  60.6 dB for a 100 kHz tone
 - Supply ripple from 96.5 to 103.5 kHz reaches the output at least 26.8 dB down, at 3.0 and 3.6 V
 - 237 uA from 3.3 V, reference current included
 - Both biquads drawn and extracted (each 445 um x 311 um)
@@ -239,9 +240,10 @@ and the filter then works (row startup). No PMOS source or drain is forward-bias
 their final levels (row startup_vds_overshoot, xr during the 1 ms ramp at ff_cold). These figures are from
 the table above, with both biquads extracted and the rest of the filter from its schematic. A switch ties the amplifiers' well
 to vdd for about 1.5 ms after power-up, so the supply rejection above holds from then on. After a 1.5 V peak
-overload at 100 and then 200 kHz, the filter recovers in 130 us at tt and 431 us at ff_cold (row
-overload_recovery). A 1 uA bleed in
-every transconductor keeps its cascode conducting when an overload cuts the triode device off.
+overload at 100 and then 200 kHz, the filter recovers in 130 us at tt and 431 us at ff_cold, counted from
+the end of the 200 kHz part (row overload_recovery). After an in-band overload alone the passband's own
+ring-down sets the time, which at tt is longer. A 1 uA bleed in every transconductor keeps its cascode
+conducting when an overload cuts the triode device off.
 
 ![biquads A (left) and B (right), drawn by layout/biquad.py](layout.png)
 
@@ -271,7 +273,8 @@ currents were not simulated.
   1.5 dB), because the gain rises with level; see Dynamic range and linearity.
 - At the band edges and the centre's 1% drive, a 96.5 kHz tone self-modulates at tt (a line at -5.9 dBc, row
   edge_spurs) and the edges' gain moves by up to 2.84 dB from its small-signal value (row
-  edge_gain_at_level). No drive below the centre's 1% drive was searched for at the edges.
+  edge_gain_at_level). At tt a 96.5 kHz tone also self-modulates below that drive, so the 1% THD level and
+  the dynamic range hold for a tone at the centre only.
 - IM3 at 150 mV rms per tone is -16.4 to -27.6 dBc (stretch row im3, at most -50 dBc, model). The dynamic
   range is 56.2 to 60.6 dB from the transistor rows and 52.6 to 60.5 dB from the model (stretch row
   dynamic_range, at least 60 dB); see Model against transistors.
